@@ -11,6 +11,8 @@ CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLIST := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 PYTHON  ?= python3
 
+include rtl/seq.mk
+
 .PHONY: all netlist seq test signoff clean
 all: netlist seq
 

@@ -1,0 +1,384 @@
+"""Tests of benches/measure.py on synthetic ngspice wrdata tables.
+
+Each table is built like the bench's: CLK with 1 ns edges (rising crossing exactly at
+t0 + k*T), and an ADC that holds sample s_k from just after CLK rises through CLK high and
+shows another value a_k while CLK is low (tracking), so that a sample taken on the wrong
+edge reads a different answer.
+"""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+import measure  # noqa: E402
+
+MEASURE = os.path.join(HERE, "..", "benches", "measure.py")
+VDD = 1.8
+VCM = 0.9
+T = 100e-9          # 10 MHz
+T0 = 20e-9          # first rising crossing of CLK
+NS = 1e-9
+
+
+def pwl(points, t):
+    pt, pv = zip(*points)
+    return np.interp(t, pt, pv)
+
+
+def write_table(path, s, a=None, t_en=30 * NS, t_ready=None, ready_pulses=None,
+                split=(0.5, 0.5), names=("clk", "en", "ready", "adcp", "adcn"), garble=None):
+    """Table of len(s) clock periods; s[k] held from edge k, a[k] shown in the low phase before it."""
+    n = len(s)
+    s = np.asarray(s, float)
+    a = 0.5 * s if a is None else np.asarray(a, float)
+    clk, dif = [], []
+    for k in range(n):
+        tk = T0 + k * T
+        clk += [(tk - 0.5 * NS, 0), (tk + 0.5 * NS, VDD), (tk + 49.5 * NS, VDD), (tk + 50.5 * NS, 0)]
+        dif += [(tk + 0.5 * NS, a[k]), (tk + 1 * NS, s[k]), (tk + 50.5 * NS, s[k]),
+                (tk + 51 * NS, a[k + 1] if k + 1 < n else s[k])]
+    t_end = T0 + n * T - 5 * NS
+    clk = [(0, 0)] + clk + [(t_end, 0)]
+    dif = [(0, a[0])] + dif + [(t_end, s[-1])]
+    en = [(0, 0), (t_en - 0.5 * NS, 0), (t_en + 0.5 * NS, VDD), (t_end, VDD)]
+    if ready_pulses is None:
+        ready_pulses = [(t_ready, t_end + 1)] if t_ready is not None else []
+    rdy = [(0, 0)]
+    for up, down in ready_pulses:
+        rdy += [(up - 0.5 * NS, 0), (up + 0.5 * NS, VDD), (down - 0.5 * NS, VDD), (down + 0.5 * NS, 0)]
+    rdy += [(t_end + 2, 0)]
+    times = sorted({p[0] for p in clk + dif + en + rdy if p[0] <= t_end})
+    t = np.array(times)
+    d = pwl(dif, t)
+    cols = {"clk": pwl(clk, t), "en": pwl(en, t), "ready": pwl(rdy, t),
+            "adcp": VCM + split[0] * d, "adcn": VCM - split[1] * d}
+    with open(path, "w") as f:
+        f.write(" time            " + "".join("%-16s" % ("v(%s)" % c) for c in names) + "\n")
+        for i in range(len(t)):
+            f.write(" % .8e" % t[i] + "".join(" % .8e" % cols[c][i] for c in names) + " \n")
+    if garble:
+        with open(path) as f:
+            lines = f.readlines()
+        lines[garble[0]] = garble[1]
+        with open(path, "w") as f:
+            f.writelines(lines)
+    return str(path)
+
+
+def sine(n, freq, amp, harmonics=(), offset=0.0, phase=0.3):
+    k = np.arange(n)
+    x = amp * np.sin(2 * np.pi * freq * T * k + phase) + offset
+    for h, ah in harmonics:
+        x += ah * np.sin(2 * np.pi * h * freq * T * k + 0.7 * h)
+    return x
+
+
+READY = T0 + 5 * T + 30 * NS          # READY rises in period 5: first sample after it is 6
+H2, H3 = 10 ** (-70 / 20), 10 ** (-66 / 20)
+THD_KNOWN = 10 * math.log10(H2 ** 2 + H3 ** 2)
+
+
+def run(*args):
+    p = subprocess.run([sys.executable, MEASURE] + [str(x) for x in args],
+                       capture_output=True, text=True)
+    figs = {}
+    for ln in p.stdout.splitlines():
+        k, v = ln.split(" = ")
+        figs[k] = float(v)
+    return p.returncode, figs, p.stderr
+
+
+# ---------- tone: known answers ----------
+
+def test_tone_known_answer(tmp_path):
+    s = sine(160, 200e3, 0.5 * 0.99, [(2, 0.5 * 0.99 * H2), (3, 0.5 * 0.99 * H3)], offset=3e-3)
+    f = write_table(tmp_path / "t.txt", s, t_ready=READY)
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5)
+    assert rc == 0, err
+    assert fig["gain_db"] == pytest.approx(20 * math.log10(0.99), abs=1e-4)
+    assert fig["thd_db"] == pytest.approx(THD_KNOWN, abs=0.01)
+    assert fig["offset_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_tone_amplitude_factor_two(tmp_path):
+    # half the differential amplitude reads -6.02 dB; the swing is split unevenly between the
+    # two sides, so only adcp - adcn gives 0 dB (one side doubled, or a half, would not)
+    s = sine(160, 200e3, 0.25, [(3, 0.25 * H3)])
+    f = write_table(tmp_path / "t.txt", s, t_ready=READY, split=(0.8, 0.2))
+    fig = measure.tone(measure.read_table(f), 200e3, 0.5)
+    assert fig["gain_db"] == pytest.approx(-6.0206, abs=1e-3)
+    fig = measure.tone(measure.read_table(f), 200e3, 0.25)
+    assert fig["gain_db"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_tone_samples_on_rising_edge(tmp_path):
+    # the low phase shows 0.3 s with the opposite sign and another offset: a falling-edge
+    # sample would read -10.5 dB and -2 mV instead of 0 dB and +4 mV
+    s = sine(160, 200e3, 0.5, [(3, 0.5 * H3)], offset=4e-3)
+    a = -0.3 * s - 0.8e-3
+    f = write_table(tmp_path / "t.txt", s, a=a, t_ready=READY)
+    fig = measure.tone(measure.read_table(f), 200e3, 0.5)
+    assert fig["gain_db"] == pytest.approx(0.0, abs=1e-4)
+    assert fig["offset_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
+def test_tone_hold_offset_matters(tmp_path):
+    # the held value appears 1 ns after CLK rises: a zero hold offset reads the tracked value
+    s = sine(160, 200e3, 0.5, [(3, 0.5 * H3)])
+    f = write_table(tmp_path / "t.txt", s, a=-0.3 * s, t_ready=READY)
+    tb = measure.read_table(f)
+    assert measure.tone(tb, 200e3, 0.5)["gain_db"] == pytest.approx(0.0, abs=1e-4)
+    assert measure.tone(tb, 200e3, 0.5, hold=0.0)["gain_db"] < -3
+
+
+def test_tone_sign_and_column_order(tmp_path):
+    # +4 mV differential offset reads +4 mV, whatever the order of the columns in the file
+    s = sine(160, 200e3, 0.5, [(3, 0.5 * H3)], offset=4e-3)
+    f1 = write_table(tmp_path / "a.txt", s, t_ready=READY)
+    f2 = write_table(tmp_path / "b.txt", s, t_ready=READY, names=("adcn", "ready", "adcp", "en", "clk"))
+    f3 = write_table(tmp_path / "c.txt", -s, t_ready=READY)
+    for f in (f1, f2):
+        assert measure.tone(measure.read_table(f), 200e3, 0.5)["offset_mv"] == pytest.approx(4.0, abs=1e-6)
+    assert measure.tone(measure.read_table(f3), 200e3, 0.5)["offset_mv"] == pytest.approx(-4.0, abs=1e-6)
+
+
+def test_tone_harmonic_folding(tmp_path):
+    # 3 MHz at 10 MHz: the 2nd harmonic (6 MHz) folds to 4 MHz, the 3rd (9 MHz) to 1 MHz
+    n = 160
+    k = np.arange(n)
+    s = 0.5 * np.sin(2 * np.pi * 0.3 * k) + 1e-3 * np.sin(2 * np.pi * 0.4 * k + 0.2) \
+        + 2e-3 * np.sin(2 * np.pi * 0.1 * k + 0.4)
+    f = write_table(tmp_path / "t.txt", s, t_ready=READY)
+    fig = measure.tone(measure.read_table(f), 3e6, 0.5)
+    assert fig["thd_db"] == pytest.approx(10 * math.log10((1e-6 + 4e-6) / 0.25), abs=0.01)
+    assert measure.harmonic_bins(30, 100) == [40, 10, 20, 50]
+
+
+def test_tone_window_starts_after_ready(tmp_path):
+    # a step of the held value 40 samples after READY's first sample: with skip 40 the window
+    # holds only the new level
+    s = sine(200, 200e3, 0.5, [(3, 0.5 * H3)])
+    s[:6 + 40] += 0.2
+    f = write_table(tmp_path / "t.txt", s, t_ready=READY)
+    assert measure.tone(measure.read_table(f), 200e3, 0.5)["offset_mv"] == pytest.approx(0.0, abs=1e-6)
+    s[6 + 40] += 0.2
+    f = write_table(tmp_path / "t.txt", s, t_ready=READY)
+    assert measure.tone(measure.read_table(f), 200e3, 0.5)["offset_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+# ---------- R8: the start transient ----------
+
+def test_r8_decaying_transient(tmp_path):
+    n = 160
+    clean = sine(n, 200e3, 0.5, [(2, 0.5 * H2), (3, 0.5 * H3)])
+    s = clean.copy()
+    r = 6                                      # first sample after READY
+    s[r:] += 0.3 * 0.73 ** np.arange(n - r)
+    f = write_table(tmp_path / "t.txt", s, t_ready=READY)
+    tb = measure.read_table(f)
+    assert measure.tone(tb, 200e3, 0.5, skip=40)["thd_db"] == pytest.approx(THD_KNOWN, abs=0.05)
+    # the rule is what keeps it clean: a window at 15 reads the transient
+    early = measure.tone(tb, 200e3, 0.5, skip=15, min_skip=0)["thd_db"]
+    assert abs(early - THD_KNOWN) > 1
+    rc, _, err = run("tone", f, "--freq", 200e3, "--amp", 0.5, "--skip", 15)
+    assert rc != 0 and "R8" in err
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5, "--skip", 40)
+    assert rc == 0, err
+    assert fig["thd_db"] == pytest.approx(THD_KNOWN, abs=0.05)
+
+
+# ---------- coherence and clock ----------
+
+def test_coherence_check(tmp_path):
+    s = sine(160, 210e3, 0.5, [(3, 0.5 * H3)])
+    f = write_table(tmp_path / "t.txt", s, t_ready=READY)
+    rc, _, err = run("tone", f, "--freq", 210e3, "--amp", 0.5)
+    assert rc != 0 and "coherent" in err
+    # 210 kHz in 200 samples is 4.2 periods: still refused; 250 kHz in 100 samples is 2.5
+    with pytest.raises(measure.MeasureError, match="coherent"):
+        measure.tone(measure.read_table(f), 250e3, 0.5)
+    # 500 kHz in 100 samples is 5 periods: accepted
+    f = write_table(tmp_path / "u.txt", sine(160, 500e3, 0.5, [(3, 1e-4)]), t_ready=READY)
+    assert measure.tone(measure.read_table(f), 500e3, 0.5)["gain_db"] == pytest.approx(0, abs=1e-4)
+
+
+def test_fs_from_clock_edges(tmp_path):
+    s = sine(160, 200e3, 0.5, [(3, 0.5 * H3)])
+    f = write_table(tmp_path / "t.txt", s, t_ready=READY)
+    edges, y, fs = measure.sample(measure.read_table(f), VDD / 2, 3e-9)
+    assert fs == pytest.approx(10e6, rel=1e-9)
+    assert edges[0] == pytest.approx(T0, abs=1e-15)
+    assert y[:5] == pytest.approx(s[:5], abs=1e-8)     # 9 digits in the table
+    # the same run read as a 20 MHz tone window is not coherent at the measured fs
+    with pytest.raises(measure.MeasureError, match="coherent"):
+        measure.coherent_bin(100, 200e3, 10.01e6)
+
+
+def test_explicit_vdd_threshold(tmp_path):
+    s = sine(160, 200e3, 0.5, [(3, 0.5 * H3)])
+    f = write_table(tmp_path / "t.txt", s, t_ready=READY)
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5, "--vdd", VDD)
+    assert rc == 0, err
+    assert fig["gain_db"] == pytest.approx(0, abs=1e-4)
+
+
+# ---------- response ----------
+
+def test_response(tmp_path):
+    files = []
+    for f, g in ((200e3, 1.0), (1e6, 10 ** (-2.44 / 20)), (3e6, 10 ** (-30.6 / 20))):
+        s = sine(160, f, 0.5 * g, [(3, 1e-5)])
+        files.append(write_table(tmp_path / ("r%g.txt" % f), s, t_ready=READY))
+    rc, fig, err = run("response", *files, "--amp", 0.5)
+    assert rc == 0, err
+    assert fig["resp_1m_db"] == pytest.approx(-2.44, abs=1e-3)
+    assert fig["rej_3m_db"] == pytest.approx(-30.6, abs=1e-3)
+    # files in the wrong order give other figures (each is checked for coherence at its freq)
+    rc, fig2, err = run("response", files[1], files[0], files[2], "--amp", 0.5)
+    assert rc != 0 or fig2["resp_1m_db"] != pytest.approx(-2.44, abs=0.1)
+
+
+# ---------- wakeup ----------
+
+T_EN = T0 + 2 * T + 40 * NS           # EN rises in period 2; first sample after it is 3
+
+
+def step(n, level, settle_at, outliers=()):
+    s = np.zeros(n)
+    s[3:settle_at] = 0.5 * level
+    s[settle_at:] = level
+    for i, v in outliers:
+        s[i] = level + v
+    return s
+
+
+def t_sample(k):
+    return T0 + k * T
+
+
+def test_wakeup_known_answer(tmp_path):
+    f = write_table(tmp_path / "w.txt", step(80, 0.5, 25), t_en=T_EN)
+    rc, fig, err = run("wakeup", f)
+    assert rc == 0, err
+    assert fig["t_wake_us"] == pytest.approx((t_sample(25) - T_EN) * 1e6, abs=1e-9)
+
+
+@pytest.mark.parametrize("first,second", [(0.02, 0.006), (0.006, 0.02)])
+def test_wakeup_takes_last_outside_sample(tmp_path, first, second):
+    # two excursions outside 1% of 0.5 V (5 mV), larger first or larger last: the last counts
+    s = step(80, 0.5, 25, outliers=[(30, first), (37, -second)])
+    f = write_table(tmp_path / "w.txt", s, t_en=T_EN)
+    fig = measure.wakeup(measure.read_table(f))
+    assert fig["t_wake_us"] == pytest.approx((t_sample(38) - T_EN) * 1e6, abs=1e-9)
+
+
+def test_wakeup_tolerance_and_sign(tmp_path):
+    # a 4 mV excursion is inside 1% of -0.5 V and outside 0.5%
+    s = step(80, -0.5, 25, outliers=[(40, 0.004)])
+    f = write_table(tmp_path / "w.txt", s, t_en=T_EN)
+    tb = measure.read_table(f)
+    assert measure.wakeup(tb, 0.01)["t_wake_us"] == pytest.approx((t_sample(25) - T_EN) * 1e6, abs=1e-9)
+    assert measure.wakeup(tb, 0.005)["t_wake_us"] == pytest.approx((t_sample(41) - T_EN) * 1e6, abs=1e-9)
+
+
+def test_wakeup_ignores_samples_before_en(tmp_path):
+    s = step(80, 0.5, 3)
+    s[:3] = 0.0
+    f = write_table(tmp_path / "w.txt", s, t_en=T_EN)
+    assert measure.wakeup(measure.read_table(f))["t_wake_us"] == pytest.approx((t_sample(3) - T_EN) * 1e6, abs=1e-9)
+
+
+def test_wakeup_settled_is_tail_mean(tmp_path):
+    # the last 10 samples alternate 4 mV about 0.5 V: their mean is 0.5 V and all lie within
+    # 1%; the last sample alone (0.504 V) would put the -4 mV ones outside
+    s = step(80, 0.5, 25)
+    s[-10:] += 0.004 * np.array([-1, 1] * 5)
+    f = write_table(tmp_path / "w.txt", s, t_en=T_EN)
+    assert measure.wakeup(measure.read_table(f))["t_wake_us"] == pytest.approx((t_sample(25) - T_EN) * 1e6, abs=1e-9)
+
+
+def test_wakeup_not_settled(tmp_path):
+    s = step(80, 0.5, 25)
+    s[-12:] = 0.5 + 0.02 * np.arange(12)             # still moving at the end
+    f = write_table(tmp_path / "w.txt", s, t_en=T_EN)
+    rc, _, err = run("wakeup", f)
+    assert rc != 0 and "settle" in err
+
+
+def test_wakeup_zero_settled(tmp_path):
+    f = write_table(tmp_path / "w.txt", step(80, 0.0, 25), t_en=T_EN)
+    rc, _, err = run("wakeup", f)
+    assert rc != 0 and "zero" in err
+
+
+# ---------- READY ----------
+
+def test_ready_first_edge(tmp_path):
+    # READY pulses in period 5 and again in period 30: the window counts from the first
+    s = sine(200, 200e3, 0.5, [(3, 0.5 * H3)])
+    s[:46] += 0.2
+    s[146:] += 0.2                     # inside the window that would start from the second edge
+    pulses = [(READY, READY + 30 * NS), (T0 + 30 * T + 30 * NS, 1.0)]
+    f = write_table(tmp_path / "t.txt", s, ready_pulses=pulses)
+    assert measure.tone(measure.read_table(f), 200e3, 0.5)["offset_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_no_ready_edge(tmp_path):
+    f = write_table(tmp_path / "t.txt", sine(160, 200e3, 0.5), t_ready=None)
+    rc, _, err = run("tone", f, "--freq", 200e3, "--amp", 0.5)
+    assert rc != 0 and "READY" in err
+
+
+# ---------- bad files ----------
+
+def test_missing_file(tmp_path):
+    rc, fig, err = run("tone", tmp_path / "none.txt", "--freq", 200e3, "--amp", 0.5)
+    assert rc != 0 and fig == {} and "cannot read" in err
+
+
+def test_signoff_dir(tmp_path, monkeypatch):
+    write_table(tmp_path / "t.txt", sine(160, 200e3, 0.5, [(3, 1e-4)]), t_ready=READY)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.read_table("t.txt")["_path"] == os.path.join(str(tmp_path), "t.txt")
+
+
+@pytest.mark.parametrize("line,text,msg", [
+    (50, " 1.0e-06 0.9 0.9\n", "fields"),
+    (50, " 1.0e-06 0.9 abc 0.9 0.9 0.9\n", "not a number"),
+    (50, " 1.0e-06 0.9 nan 0.9 0.9 0.9\n", "NaN"),
+    (0, " 0.0 1.8 0 0 0.9 0.9\n", "wr_vecnames"),
+])
+def test_garbled(tmp_path, line, text, msg):
+    f = write_table(tmp_path / "t.txt", sine(160, 200e3, 0.5, [(3, 1e-4)]), t_ready=READY,
+                    garble=(line, text))
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5)
+    assert rc != 0 and fig == {} and msg in err
+
+
+def test_missing_column(tmp_path):
+    f = write_table(tmp_path / "t.txt", sine(160, 200e3, 0.5, [(3, 1e-4)]), t_ready=READY,
+                    names=("clk", "en", "ready", "adcp"))
+    rc, _, err = run("tone", f, "--freq", 200e3, "--amp", 0.5)
+    assert rc != 0 and "adcn" in err
+
+
+def test_too_few_samples(tmp_path):
+    f = write_table(tmp_path / "t.txt", sine(120, 200e3, 0.5, [(3, 1e-4)]), t_ready=READY)
+    rc, _, err = run("tone", f, "--freq", 200e3, "--amp", 0.5)
+    assert rc != 0 and "too few samples" in err
+
+
+def test_ngspice_header_form(tmp_path):
+    # the exact form ngspice 45 writes with wr_singlescale and wr_vecnames
+    p = tmp_path / "ng.txt"
+    p.write_text(" time            v(clk)          v(adcp)        \n"
+                 " 0.00000000e+00  0.00000000e+00  9.00000000e-01 \n"
+                 " 5.00000000e-12  3.14159265e-05  9.00000000e-01 \n")
+    tb = measure.read_table(str(p))
+    assert set(k for k in tb if not k.startswith("_")) == {"time", "clk", "adcp"}
+    assert tb["adcp"][1] == 0.9
