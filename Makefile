@@ -2,8 +2,10 @@
 #   make netlist   xschem leaf cells -> build/netlist/NAME.spice
 #   make seq       sequencer RTL -> Yosys -> sky130_fd_sc_hd -> build/seq/kazeli_seq.spice
 #   make all       both
+#   make setup     installs what the project uses (Debian and Python packages)
+#   make typical   the whole filter at the typical corner: every whole-filter bench, one run each
 #   make test      the project's own tests (pytest)
-#   make signoff   signoff run on every configuration in signoff/
+#   make check     the tests and signoff run on every configuration in signoff/ (what CI runs)
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -13,7 +15,7 @@ PYTHON  ?= python3
 
 include rtl/seq.mk
 
-.PHONY: all netlist seq test signoff clean
+.PHONY: all netlist setup typical test check clean
 all: netlist seq
 
 netlist: $(NETLIST)
@@ -22,6 +24,27 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/netlist $<
 	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
+
+# Tools that come with the machine image (no package carries them): they are checked, and a
+# missing one stops the build. Debian's and Python's packages are installed.
+TOOLS := ngspice xschem yosys signoff
+setup:
+	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "setup: $$t is missing"; exit 1; }; done
+	@if ! command -v make >/dev/null || ! command -v patch >/dev/null || ! command -v rsync >/dev/null; then \
+	  apt-get update -qq && apt-get install -y -qq make patch rsync; fi
+	$(PYTHON) -m pip install -q numpy pytest
+
+TYPICAL := tone response supply powerdown wakeup stability startup
+typical: all
+	@for b in $(TYPICAL); do signoff sim signoff/kazeli.toml $$b --corner tt || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: all test
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@echo "== signoff/pending (open items)"; cat signoff/pending
 
 clean:
 	rm -rf build

@@ -6,10 +6,14 @@
 * - IBIAS: 10 uA from the bench's own node (held at vdd) with 10 Mohm across the source.
 * - INP/INN: each through 1 kohm around vdd/2: a sine of amp volts differential peak at fin
 *   (amp = 0.5 is 1 Vppd) plus a differential DC step vdc applied at tdc.
-* - ADC: 1 pF (kit MIM) per side through a kit-transistor switch that tracks in P2 only: it
-*   closes tdtrk after CLK falls (5 ns in the benches: design review R2) and opens as CLK
-*   rises, so the held value is the sample; the capacitor is reset to vdd/2 late in CLK high
-*   (20 to 40 ns after CLK rises), so every track starts with a full kick.
+* - ADC: 1 pF (kit MIM) per side, bottom-plate sampled, as a receiver's SC ADC front end is:
+*   the top plate tracks the output through a kit-transistor switch in P2 only (it closes
+*   tdtrk after CLK falls, 5 ns in the benches: design review R2, and opens as CLK rises);
+*   the bottom plate is held at vdd/2 by a switch that opens 1 ns earlier, which freezes the
+*   charge: the sample is V(ADCP) - V(BOTP), free of the track switch's signal-dependent
+*   charge injection (a plain top-plate switch of this size adds +3% of gain). Both plates
+*   are reset to vdd/2 late in CLK high (20 to 40 ns after CLK rises), so every track starts
+*   with a full kick. The decks write the samples as adcp = v(adcp) - v(xtb.botp), adcn alike.
 * CLK crosses half supply at 0.5 ns and 50.5 ns of each 100 ns period after tclk.
 
 .subckt kazeli_tb VDDA VDDD VSS INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN
@@ -35,18 +39,22 @@ VTRK TRK VSS PULSE(0 {vdd} {tclk+50.25n+tdtrk} 0.5n 0.5n {49.45n-tdtrk} 100n)
 VTRKB TRKB VSS PULSE({vdd} 0 {tclk+50.25n+tdtrk} 0.5n 0.5n {49.45n-tdtrk} 100n)
 VRST ARST VSS PULSE(0 {vdd} {tclk+20n} 0.5n 0.5n 19.5n 100n)
 VRSTB ARSTB VSS PULSE({vdd} 0 {tclk+20n} 0.5n 0.5n 19.5n 100n)
+* bottom-plate switch: closed from the reset (20 ns) to 1 ns before the track switch opens
+VBTK BTK VSS PULSE(0 {vdd} {tclk+20n} 0.5n 0.5n 78.95n 100n)
 VREF AREF VSS {vdd/2}
-XADCP OUTP ADCP TRK TRKB ARST ARSTB AREF VDDA VSS kazeli_tb_adc
-XADCN OUTN ADCN TRK TRKB ARST ARSTB AREF VDDA VSS kazeli_tb_adc
+XADCP OUTP ADCP BOTP TRK TRKB BTK ARST ARSTB AREF VDDA VSS kazeli_tb_adc
+XADCN OUTN ADCN BOTN TRK TRKB BTK ARST ARSTB AREF VDDA VSS kazeli_tb_adc
 .ends kazeli_tb
 
 * One side of the ADC: track switch (lvt pair, 10/0.15 and 20/0.35: about 0.2 to 0.9 kohm,
-* under 1 ns on 1 pF), the 1 pF hold capacitor (W = L = 22.2 um: 2 fF/um2 on 22.35 x 22.35)
-* and its reset switch to AREF.
-.subckt kazeli_tb_adc IN HOLD TRK TRKB RST RSTB AREF VDD VSS
+* under 1 ns on 1 pF), the 1 pF hold capacitor (W = L = 22.2 um: 2 fF/um2 on 22.35 x 22.35),
+* its reset switch to AREF and the bottom-plate switch (lvt NMOS 20/0.15 at AREF: about 100 ohm,
+* and a charge injection that does not depend on the signal).
+.subckt kazeli_tb_adc IN HOLD BOT TRK TRKB BTK RST RSTB AREF VDD VSS
 XMTN IN TRK HOLD VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 XMTP IN TRKB HOLD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 XMRN AREF RST HOLD VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 XMRP AREF RSTB HOLD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+XCH HOLD BOT sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+XMBN BOT BTK AREF VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 .ends kazeli_tb_adc

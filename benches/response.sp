@@ -4,25 +4,34 @@ Kazeli response: 1 MHz and 3 MHz relative to 200 kHz, 1 Vppd, whole filter on tr
 .include $ROOT/spice/kazeli_top.spice
 .include $ROOT/benches/kazeli_tb.spice
 .param fin=200k
+* ADC track start after CLK falls: 5 ns is the early end of the interface window, 15 ns its
+* late end (the project's row response_late runs this deck at tdtrk = 15n)
+.param tdtrk=5n
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 XDUT VDDA VDDD 0 INP INN OUTP OUTN VCM CLK EN IBIAS READY kazeli_top
-XTB VDDA VDDD 0 INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN kazeli_tb fin={fin} amp=0.5 ten=100n
-.save v(clk) v(en) v(ready) v(adcp) v(adcn)
+XTB VDDA VDDD 0 INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN kazeli_tb fin={fin} amp=0.5 ten=100n tdtrk={tdtrk}
+.save v(clk) v(en) v(ready) v(adcp) v(adcn) v(xtb.botp) v(xtb.botn)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 10.5u
-wrdata resp_200k.dat v(clk) v(en) v(ready) v(adcp) v(adcn)
+tran 1n 10.5u
+let adcp = v(adcp) - v(xtb.botp)
+let adcn = v(adcn) - v(xtb.botn)
+wrdata resp_200k.dat v(clk) v(en) v(ready) adcp adcn
 destroy all
 alterparam fin=1e6
 reset
-tran 0.5n 10.5u
-wrdata resp_1m.dat v(clk) v(en) v(ready) v(adcp) v(adcn)
+tran 1n 10.5u
+let adcp = v(adcp) - v(xtb.botp)
+let adcn = v(adcn) - v(xtb.botn)
+wrdata resp_1m.dat v(clk) v(en) v(ready) adcp adcn
 destroy all
 alterparam fin=3e6
 reset
-tran 0.5n 10.5u
-wrdata resp_3m.dat v(clk) v(en) v(ready) v(adcp) v(adcn)
+tran 1n 10.5u
+let adcp = v(adcp) - v(xtb.botp)
+let adcn = v(adcn) - v(xtb.botn)
+wrdata resp_3m.dat v(clk) v(en) v(ready) adcp adcn
 .endc
 .end

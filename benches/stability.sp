@@ -41,14 +41,15 @@ RINN INS INN 1k
 XSC1 INP INN OP0 ON0 GA0 GB0 VCM RST P1 P1B P1E P1EB P2 P2B P2E P2EB VDDA 0 kazeli_sec1_sc
 XSC2 OP0 ON0 OP2 ON2 OP1 ON1 GA1 GB1 GA2 GB2 VCM RST P1 P1B P1E P1EB P2 P2B P2E P2EB VDDA 0
 + kazeli_biquad_sc
-* the ADC on Y, tracking in P2
+* the ADC on Y, tracking in P2 (its bottom plate held at AREF)
 VAREF AREF 0 {vdd/2}
 VTRK TRK 0 {vdd*sp2}
 VTRKB TRKB 0 {vdd*(1-sp2)}
 VARST ARST 0 0
 VARSTB ARSTB 0 {vdd}
-XADCP ON2 ADCP TRK TRKB ARST ARSTB AREF VDDA 0 kazeli_tb_adc
-XADCN OP2 ADCN TRK TRKB ARST ARSTB AREF VDDA 0 kazeli_tb_adc
+VBTK BTK 0 {vdd}
+XADCP ON2 ADCP ABP TRK TRKB BTK ARST ARSTB AREF VDDA 0 kazeli_tb_adc
+XADCN OP2 ADCN ABN TRK TRKB BTK ARST ARSTB AREF VDDA 0 kazeli_tb_adc
 * the three OTAs with their probes
 XOTA0 IPB0 IPA0 OP0 ON0 SP0 SN0 VCM VBN VBP VCN VCP VDDA 0 kazeli_ota
 VIA0 IPA0 GA0 DC 0 AC {d0/2}
@@ -116,9 +117,25 @@ foreach st 1 2 3
       end
       meas ac fu WHEN tdb=0 FALL=1
       meas ac phu FIND tph AT=fu
+      * the loop must be negative feedback at low frequency: T real and positive
+      let ph0 = tph[0]
+      if abs(ph0) > 60
+        echo "error: loop gain at 1 kHz has phase $&ph0 deg: not a negative-feedback loop"
+        quit 1
+      end
+      * the margin, with the phase taken modulo 360 into (-180, 180]
       let pm = 180 + phu
+      if pm > 180
+        let pm = pm - 360
+      end
+      if pm > 180
+        let pm = pm - 360
+      end
+      if pm <= -180
+        let pm = pm + 360
+      end
       let fum = fu/1e6
-      echo "state $st (1 P1, 2 P2, 3 reset) OTA $k loop $m (0 DM, 1 CM): crossover $&fum MHz, margin $&pm deg"
+      echo "state $st (1 P1, 2 P2, 3 reset) OTA $k loop $m (0 DM, 1 CM): phase at 1 kHz $&ph0 deg, crossover $&fum MHz, margin $&pm deg"
       if $m = 0
         if pm < pmd[$k]
           let pmd[$k] = pm

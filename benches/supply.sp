@@ -10,10 +10,12 @@ XDUT VDDA VDDD 0 INP INN OUTP OUTN VCM CLK EN IBIAS READY kazeli_top
 XTB VDDA VDDD 0 INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN kazeli_tb fin=200k amp=0.5 ten=100n
 .save i(VDDA) v(ready)
 .control
-tran 0.5n 7.05u
-meas tran tready WHEN v(ready)={vddd/2} RISE=1
+tran 1n 7.05u
+meas tran vrd FIND v(ready) AT=7u
+let vh = vrd/2
+meas tran tready WHEN v(ready)=vh RISE=1
 meas tran iavg AVG i(VDDA) FROM=2.05u TO=7.05u
-if tready > 1.9u
+if tready gt 1.9u
   echo "error: READY rose at $&tready, after the averaging window starts"
   quit 1
 end

@@ -8,12 +8,14 @@ VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 XDUT VDDA VDDD 0 INP INN OUTP OUTN VCM CLK EN IBIAS READY kazeli_top
 XTB VDDA VDDD 0 INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN kazeli_tb fin=200k amp=0.5 ten=100n
-.save v(clk) v(en) v(ready) v(adcp) v(adcn)
+.save v(clk) v(en) v(ready) v(adcp) v(adcn) v(xtb.botp) v(xtb.botn)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 16u
-wrdata tone.dat v(clk) v(en) v(ready) v(adcp) v(adcn)
+tran 1n 16u
+let adcp = v(adcp) - v(xtb.botp)
+let adcn = v(adcn) - v(xtb.botn)
+wrdata tone.dat v(clk) v(en) v(ready) adcp adcn
 echo "tstop_us = 16"
 .endc
 .end

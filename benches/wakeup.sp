@@ -9,11 +9,13 @@ VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 XDUT VDDA VDDD 0 INP INN OUTP OUTN VCM CLK EN IBIAS READY kazeli_top
 XTB VDDA VDDD 0 INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN kazeli_tb amp=0 vdc=0.5 tdc=10n ten=200n tclk=200n
-.save v(clk) v(en) v(ready) v(adcp) v(adcn)
+.save v(clk) v(en) v(ready) v(adcp) v(adcn) v(xtb.botp) v(xtb.botn)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 6.2u
-wrdata wakeup.dat v(clk) v(en) v(ready) v(adcp) v(adcn)
+tran 1n 6.2u
+let adcp = v(adcp) - v(xtb.botp)
+let adcn = v(adcn) - v(xtb.botn)
+wrdata wakeup.dat v(clk) v(en) v(ready) adcp adcn
 .endc
 .end
