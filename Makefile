@@ -35,8 +35,10 @@ setup:
 	$(PYTHON) -m pip install -q numpy pytest
 
 TYPICAL := tone response supply powerdown wakeup stability startup
+# signoff sim prints every figure and each row's verdict; a bench that fails to run is named at the end.
 typical: all
-	@for b in $(TYPICAL); do signoff sim signoff/kazeli.toml $$b --corner tt || exit 1; done
+	@bad=; for b in $(TYPICAL); do signoff sim signoff/kazeli.toml $$b --corner tt --samples 0 || bad="$$bad $$b"; done; \
+	  if [ -n "$$bad" ]; then echo "typical: signoff sim returned an error for:$$bad"; exit 1; fi
 
 test:
 	$(PYTHON) -m pytest -q tests

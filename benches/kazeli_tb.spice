@@ -48,13 +48,17 @@ XADCN OUTN ADCN BOTN TRK TRKB BTK ARST ARSTB AREF VDDA VSS kazeli_tb_adc
 
 * One side of the ADC: track switch (lvt pair, 10/0.15 and 20/0.35: about 0.2 to 0.9 kohm,
 * under 1 ns on 1 pF), the 1 pF hold capacitor (W = L = 22.2 um: 2 fF/um2 on 22.35 x 22.35),
-* its reset switch to AREF and the bottom-plate switch (lvt NMOS 20/0.15 at AREF: about 100 ohm,
-* and a charge injection that does not depend on the signal).
+* its reset switch to AREF and the bottom-plate switch, lvt NMOS 8/0.15 at AREF. Its size is a
+* compromise: once the bottom plate floats, the track switch's signal-dependent charge reaches
+* the sample in proportion to the bottom node's parasitic capacitance, which grows with the
+* switch; too small a switch does not settle the kick at ss_cold. The ADC alone on an ideal
+* 1 Vppd 200 kHz sine (dev runs) read H3 at -63.7 dBc with 20/0.15 at tt; with 8/0.15, -69.7
+* at tt, -70.9 at ss_cold and -71.8 at ss_hot; 2/0.15 read -28.6 dBc at ss_cold (unsettled).
 .subckt kazeli_tb_adc IN HOLD BOT TRK TRKB BTK RST RSTB AREF VDD VSS
 XMTN IN TRK HOLD VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 XMTP IN TRKB HOLD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 XMRN AREF RST HOLD VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 XMRP AREF RSTB HOLD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 XCH HOLD BOT sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
-XMBN BOT BTK AREF VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=20 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMBN BOT BTK AREF VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0 mult=1 m=1
 .ends kazeli_tb_adc

@@ -1,11 +1,17 @@
 Kazeli response: 1 MHz and 3 MHz relative to 200 kHz, 1 Vppd, whole filter on transistors
 * Three runs of one deck, one tone each. Every window is coherent and starts at least 40
-* samples after READY (design review R8): 50 samples, 1, 5 and 15 periods. benches/measure.py reads the ADC's held samples (post script).
+* samples after READY (design review R8): 50 samples, 1, 5 and 15 periods. benches/measure.py
+* reads the ADC's held samples (post script). The time step is bounded at 2 ns (1 ns in tone,
+* whose THD needs it): in a 3 us tone run at tt, held samples at 2 ns and 0.5 ns agreed within
+* 0.06 mV of 0.43 V.
 .include $ROOT/spice/kazeli_top.spice
 .include $ROOT/benches/kazeli_tb.spice
 .param fin=200k
-* ADC track start after CLK falls: 5 ns is the early end of the interface window, 15 ns its
-* late end (the project's row response_late runs this deck at tdtrk = 15n)
+* ADC track start after CLK falls (tdtrk). The interface window lets the ADC's track switch
+* close from 5 ns (after P1 has ended at every corner) to 15 ns after CLK falls (the latest
+* time that leaves integrator 2 about 30 ns, over 5 time constants at ss_hot, to recover from
+* the kick before P2 ends). The rows response_1m and function run the early end (5 ns); the
+* project's row response_late runs the late end (signoff/kazeli.toml: at = {tdtrk = "15n"}).
 .param tdtrk=5n
 VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
@@ -15,21 +21,21 @@ XTB VDDA VDDD 0 INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN kazeli_tb fin={fin} amp
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 10.5u
+tran 2n 10.5u
 let adcp = v(adcp) - v(xtb.botp)
 let adcn = v(adcn) - v(xtb.botn)
 wrdata resp_200k.dat v(clk) v(en) v(ready) adcp adcn
 destroy all
 alterparam fin=1e6
 reset
-tran 1n 10.5u
+tran 2n 10.5u
 let adcp = v(adcp) - v(xtb.botp)
 let adcn = v(adcn) - v(xtb.botn)
 wrdata resp_1m.dat v(clk) v(en) v(ready) adcp adcn
 destroy all
 alterparam fin=3e6
 reset
-tran 1n 10.5u
+tran 2n 10.5u
 let adcp = v(adcp) - v(xtb.botp)
 let adcn = v(adcn) - v(xtb.botn)
 wrdata resp_3m.dat v(clk) v(en) v(ready) adcp adcn

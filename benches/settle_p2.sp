@@ -18,14 +18,18 @@ Kazeli P2 settling: first-order section and biquad integrator 2, residual at 45 
 *   +-0.41 V a side, inside the OTA's swing.
 * Final value: the stretched P2 is a longer P2. Up to 45 ns it is the same waveform as a
 * 10 MHz P2 (nothing in the circuit knows yet that CLK will not rise), and 200 ns after the
-* start of P2 (over 25 time constants) it has settled; the drift from 200 to 300 ns is printed
-* (leakage of the open switches onto the virtual grounds) to show that the final value is flat.
+* start of P2 (over 25 time constants) the loop has settled; the drift from 200 to 300 ns is
+* printed to show how flat that final value is (what still moves there is slow: kazeli_vcm and
+* the output common modes recovering from the switches' charge, and leakage).
 * Start of P2: P2 crossing mid-supply rising. Step: final value minus the value at CLK falling
 * (the end of the P1-settled state, before any P2 switch closes). Residual, signed:
 * (v(45 ns) - final) / step. The ADC tracks from CLK falling + 5 ns (design review R2) to CLK
 * rising and is reset to vdd/2 late in CLK high, so the stretched P2 carries its full kick.
 * Accuracy: reltol 1e-5 and a 0.1 ns step ceiling, so that the solver's error stays well under
-* the 0.2% residual being measured (2 x 0.2% of 0.45 V is 0.9 mV).
+* the 0.2% residual being measured (0.2% of 0.45 V is 0.9 mV); at ss_hot, reltol 1e-6 with a
+* 0.05 ns ceiling gave the same figures to four digits.
+* Run at ss_hot and tt (signoff sim benches/blocks.toml settle_p2 --corner X); ss_cold and ff_hot
+* not run.
 .include $ROOT/spice/kazeli_top.spice
 .include $ROOT/benches/kazeli_tb.spice
 .param vstep=0.6
@@ -139,6 +143,9 @@ let v1_int2_mv = v1b*1e3
 let ey = abs(vyd - ybf)/abs(ybf - yb0)
 meas tran tsy when ey=0.002 cross=last from=$&tb to=$&tb200
 let t02_int2_ns = (tsy - tb)*1e9
+* figures: the P2 window at 10 MHz; for each loop its P2 step, the residual at 45 ns, the drift
+* of the final value from 200 to 300 ns (both in % of the step), and t02, the time after the
+* start of P2 at which the error last falls through 0.2%; v1_int2_mv is V1 held in that P2
 echo "p2_window_ns = $&p2_window_ns"
 echo "step_sec1_mv = $&step_sec1_mv"
 echo "res_sec1_pct = $&res_sec1_pct"

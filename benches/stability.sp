@@ -117,9 +117,12 @@ foreach st 1 2 3
       end
       meas ac fu WHEN tdb=0 FALL=1
       meas ac phu FIND tph AT=fu
-      * the loop must be negative feedback at low frequency: T real and positive
+      * the loop must be negative feedback at low frequency. The differential loops are flat
+      * there (phase near 0); the CMFB is a two-stage loop whose dominant pole lies below the
+      * sweep (about 400 Hz at tt), so at 1 kHz its phase is already near -90 deg, and in P2
+      * the network adds some lead. A positive-feedback loop shows a phase near 180 deg.
       let ph0 = tph[0]
-      if abs(ph0) > 60
+      if abs(ph0) > 120
         echo "error: loop gain at 1 kHz has phase $&ph0 deg: not a negative-feedback loop"
         quit 1
       end

@@ -64,7 +64,7 @@ C {sky130_fd_pr/res_high_po.sym} 1600 260 0 0 {name=RB1 W=1 L=2.5 model=res_high
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l37 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1600 290 0 0 {name=l38 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {the pin reaches the diode node VBN through about 5 kohm of poly: 50 mV at 10 uA; keeps the pad off the bias line} 1640 300 0 0 0.2 0.2 {}
+T {the pin reaches the diode node VBN through about 1.2 kohm of poly (res_high_po 1 x 2.5): 12 mV at 10 uA; keeps the pad off the bias line} 1640 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=MB10 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l40 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l41 sig_type=std_logic lab=BIAS_EN}

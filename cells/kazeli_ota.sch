@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {kazeli_ota: fully differential folded cascode, lvt NMOS input pair, DDA common-mode feedback on a share of the PMOS folding sources.} -600 -380 0 0 0.25 0.25 {}
-T {V(VOUTP)-V(VOUTN) = +A (V(VINP)-V(VINN)). Power-down: VBN, VCN at VSS and VBP, VCP at VDDA turn every branch off.} -600 -340 0 0 0.25 0.25 {}
+T {kazeli_ota: fully differential folded cascode, lvt NMOS input pair, two-stage common-mode feedback: a degenerated differential-difference pair (DDA) folded into a cascoded mirror, whose output CMC drives a share of the PMOS folding sources.} -600 -420 0 0 0.25 0.25 {}
+T {V(VOUTP)-V(VOUTN) = +A (V(VINP)-V(VINN)). Power-down: VBN, VCN at VSS and VBP, VCP at VDDA turn every branch off; CMC then floats, but M8/M9 and the tail are off, so M6/M7 have no DC path.} -600 -380 0 0 0.25 0.25 {}
+T {CMFB: each DDA pair (native nfet_05v0_nvt, split tails, poly resistor between the sources) compares one output with VCM and stays unsaturated to +/-0.45 V per side at every corner (full steering near 0.6 V); the native device keeps the sense source above its sink with the gate at VCM-0.45 V (ss_cold: 0.36 V), which no lvt or standard NMOS does. The sense and reference drains fold into equal PMOS cascodes (CMS, CMR near the folding nodes) and a cascoded NMOS mirror turns their difference into CMC with high gain: the DC error is the pairs' offset alone, not the folding currents' ratio errors divided by a degenerated transconductance. C1/C2 from each output to CMC are the DM compensation (CMC is quiet for DM) and the Miller capacitors of the CM loop: CM crossover about 5 MHz.} -600 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.5 W=60 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VINP}
@@ -24,25 +25,25 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {tail: 16 units of the bias NMOS (10 uA each); no cascode for lack of headroom} 840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.75 W=81 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.75 W=54 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VDDA}
-T {fixed folding source, 9 PMOS units} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.75 W=81 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fixed folding source, 6 PMOS units (60 uA); with the CMFB share M6 (80 uA) 140 uA a side, within 20 uA of the whole tail, so a slewing side's folding node falls less far and recovers sooner (P2 residual at 45 ns 0.15% against 0.23% at 130 uA, settle_p2 at tt)} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.75 W=54 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VDDA}
 T {fixed folding source, matched to M4} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M6 L=0.75 W=36 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M6 L=0.75 W=72 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l21 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l22 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l23 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-T {CMFB share of the folding current (40 uA): 4 units, mirror of the DDA load M20} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=M7 L=0.75 W=36 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {CMFB share of the folding current (80 uA), gate at CMC: 8 fingers of the PMOS unit; its gm (second stage of the CM loop) puts the CM loop's second pole near 20 MHz on 4 pF} 40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=M7 L=0.75 W=72 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l25 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l26 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l27 sig_type=std_logic lab=FN}
@@ -60,99 +61,181 @@ C {devices/lab_pin.sym} 1180 260 0 0 {name=l34 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l35 sig_type=std_logic lab=VOUTN}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l36 sig_type=std_logic lab=VDDA}
 T {PMOS cascode, matched to M8} 1240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=M10 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=M10 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l37 sig_type=std_logic lab=VOUTP}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l38 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1620 290 0 0 {name=l39 sig_type=std_logic lab=NP}
 C {devices/lab_pin.sym} 1620 260 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {NMOS cascode, L 0.5 for speed; the sink below is L 1 for output resistance} 1640 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M11 L=0.5 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NMOS cascode, L 0.5 for speed (the sink below is L 1 for output resistance); 16 wide for 60 uA, so that the sink keeps its Vds (A0 68.1 dB at ss_cold against 67.4 dB with 10)} 1640 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M11 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l41 sig_type=std_logic lab=VOUTN}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l42 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l43 sig_type=std_logic lab=NN}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {NMOS cascode, matched to M10} 40 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=M12 L=1 W=20 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=M12 L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 490 0 0 {name=l45 sig_type=std_logic lab=NP}
 C {devices/lab_pin.sym} 380 520 0 0 {name=l46 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 550 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 520 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {NMOS sink, units of the bias NMOS} 440 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=M13 L=1 W=20 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NMOS sink, 6 units of the bias NMOS (60 uA): with 80 uA of signal current it sinks up to 60 uA into a slewing output} 440 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=M13 L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 490 0 0 {name=l49 sig_type=std_logic lab=NN}
 C {devices/lab_pin.sym} 780 520 0 0 {name=l50 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 550 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {NMOS sink, matched to M12} 840 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 520 0 0 {name=M14 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 490 0 0 {name=l53 sig_type=std_logic lab=CMX}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1200 520 0 0 {name=M14 L=0.9 W=10 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 490 0 0 {name=l53 sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l54 sig_type=std_logic lab=VSP}
-C {devices/lab_pin.sym} 1220 550 0 0 {name=l55 sig_type=std_logic lab=TA}
+C {devices/lab_pin.sym} 1220 550 0 0 {name=l55 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 1220 520 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {DDA: senses VOUTP against VCM} 1240 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 520 0 0 {name=M15 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1620 490 0 0 {name=l57 sig_type=std_logic lab=CMC}
+T {DDA sense of VOUTP: native 5 V NMOS, Vgs 0.1 to 0.3 V at 5 uA, so the source stays above its sink down to a gate at 0.36 V (ss_cold, -0.45 V swing); 10/0.9 keeps it near weak inversion (1/gm about 14 kohm, small beside R1)} 1240 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1600 520 0 0 {name=M15 L=0.9 W=10 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 490 0 0 {name=l57 sig_type=std_logic lab=CMR}
 C {devices/lab_pin.sym} 1580 520 0 0 {name=l58 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 1620 550 0 0 {name=l59 sig_type=std_logic lab=TA}
+C {devices/lab_pin.sym} 1620 550 0 0 {name=l59 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 1620 520 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {DDA: VCM side, into the load M20} 1640 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 780 0 0 {name=M16 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l61 sig_type=std_logic lab=CMC}
+T {DDA reference (VCM) of the VOUTP pair, matched to M14} 1640 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 780 0 0 {name=M16 L=0.9 W=10 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l61 sig_type=std_logic lab=CMR}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l62 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 20 810 0 0 {name=l63 sig_type=std_logic lab=TB}
+C {devices/lab_pin.sym} 20 810 0 0 {name=l63 sig_type=std_logic lab=RB}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {DDA: VCM side, into the load M20} 40 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 780 0 0 {name=M17 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 750 0 0 {name=l65 sig_type=std_logic lab=CMX}
+T {DDA reference (VCM) of the VOUTN pair} 40 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 400 780 0 0 {name=M17 L=0.9 W=10 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 750 0 0 {name=l65 sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} 380 780 0 0 {name=l66 sig_type=std_logic lab=VSN}
-C {devices/lab_pin.sym} 420 810 0 0 {name=l67 sig_type=std_logic lab=TB}
+C {devices/lab_pin.sym} 420 810 0 0 {name=l67 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {DDA: senses VOUTN against VCM} 440 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 780 0 0 {name=M18 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 750 0 0 {name=l69 sig_type=std_logic lab=TA}
-C {devices/lab_pin.sym} 780 780 0 0 {name=l70 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 820 810 0 0 {name=l71 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 820 780 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {DDA tail, one bias unit (10 uA)} 840 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=M19 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 750 0 0 {name=l73 sig_type=std_logic lab=TB}
-C {devices/lab_pin.sym} 1180 780 0 0 {name=l74 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1220 810 0 0 {name=l75 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 780 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {DDA tail, one bias unit (10 uA)} 1240 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 780 0 0 {name=M20 L=0.75 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 750 0 0 {name=l77 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1580 780 0 0 {name=l78 sig_type=std_logic lab=CMC}
-C {devices/lab_pin.sym} 1620 810 0 0 {name=l79 sig_type=std_logic lab=CMC}
-C {devices/lab_pin.sym} 1620 780 0 0 {name=l80 sig_type=std_logic lab=VDDA}
-T {DDA load diode (10 uA), mirrored 1:4 into M6/M7} 1640 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=M21 L=0.75 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1010 0 0 {name=l81 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} -20 1040 0 0 {name=l82 sig_type=std_logic lab=CMX}
-C {devices/lab_pin.sym} 20 1070 0 0 {name=l83 sig_type=std_logic lab=CMX}
-C {devices/lab_pin.sym} 20 1040 0 0 {name=l84 sig_type=std_logic lab=VDDA}
-T {DDA dummy load: equal drain voltages on both sides of each pair} 40 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1040 0 0 {name=C1 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 400 1010 0 0 {name=l85 sig_type=std_logic lab=VOUTP}
-C {devices/lab_pin.sym} 400 1070 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {compensation, 0.4 pF: phase margin >= 60 deg as a follower on 0.5 pF (reset state); costs 11% of tau in P2} 440 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1040 0 0 {name=C2 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/lab_pin.sym} 800 1010 0 0 {name=l87 sig_type=std_logic lab=VOUTN}
-C {devices/lab_pin.sym} 800 1070 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {compensation, matched to C1} 840 1080 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -500 -250 0 0 {name=p89 lab=VINP}
-C {devices/ipin.sym} -500 -230 0 0 {name=p90 lab=VINN}
-C {devices/opin.sym} -500 -210 0 0 {name=p91 lab=VOUTP}
-C {devices/opin.sym} -500 -190 0 0 {name=p92 lab=VOUTN}
-C {devices/ipin.sym} -500 -180 0 0 {name=p100 lab=VSP}
-C {devices/ipin.sym} -500 -175 0 0 {name=p101 lab=VSN}
+T {DDA sense of VOUTN, matched to M14} 440 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 780 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 750 0 0 {name=l69 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 800 810 0 0 {name=l70 sig_type=std_logic lab=RA}
+C {devices/lab_pin.sym} 780 780 0 0 {name=l71 sig_type=std_logic lab=VSS}
+T {degeneration of the VOUTP pair, res_high_po 0.35 x 100 (about 96 kohm at tt, drawn as series segments): with the 5 uA tails the pair steers fully near 0.6 V, so it is linear over +/-0.45 V; CM gain of the DDA 4/(R + 2/gm), about 32 uS} 840 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 780 0 0 {name=R2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 750 0 0 {name=l72 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 1200 810 0 0 {name=l73 sig_type=std_logic lab=RB}
+C {devices/lab_pin.sym} 1180 780 0 0 {name=l74 sig_type=std_logic lab=VSS}
+T {degeneration of the VOUTN pair, matched to R1} 1240 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=M18 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 750 0 0 {name=l75 sig_type=std_logic lab=SA}
+C {devices/lab_pin.sym} 1580 780 0 0 {name=l76 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1620 810 0 0 {name=l77 sig_type=std_logic lab=SA1}
+C {devices/lab_pin.sym} 1620 780 0 0 {name=l78 sig_type=std_logic lab=VSS}
+T {split tail of SA: two bias units in series (about 5 uA); the four tails are equal, their value is not critical (the mirror compares the pair's two sides)} 1640 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=M19 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1010 0 0 {name=l79 sig_type=std_logic lab=SA1}
+C {devices/lab_pin.sym} -20 1040 0 0 {name=l80 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 1070 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1040 0 0 {name=l82 sig_type=std_logic lab=VSS}
+T {lower unit of the SA tail} 40 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1040 0 0 {name=M20 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1010 0 0 {name=l83 sig_type=std_logic lab=RA}
+C {devices/lab_pin.sym} 380 1040 0 0 {name=l84 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 420 1070 0 0 {name=l85 sig_type=std_logic lab=RA1}
+C {devices/lab_pin.sym} 420 1040 0 0 {name=l86 sig_type=std_logic lab=VSS}
+T {split tail of RA: two bias units in series (about 5 uA); the four tails are equal, their value is not critical (the mirror compares the pair's two sides)} 440 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1040 0 0 {name=M21 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1010 0 0 {name=l87 sig_type=std_logic lab=RA1}
+C {devices/lab_pin.sym} 780 1040 0 0 {name=l88 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 820 1070 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 1040 0 0 {name=l90 sig_type=std_logic lab=VSS}
+T {lower unit of the RA tail} 840 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=M22 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1010 0 0 {name=l91 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 1180 1040 0 0 {name=l92 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1220 1070 0 0 {name=l93 sig_type=std_logic lab=SB1}
+C {devices/lab_pin.sym} 1220 1040 0 0 {name=l94 sig_type=std_logic lab=VSS}
+T {split tail of SB: two bias units in series (about 5 uA); the four tails are equal, their value is not critical (the mirror compares the pair's two sides)} 1240 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=M23 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1010 0 0 {name=l95 sig_type=std_logic lab=SB1}
+C {devices/lab_pin.sym} 1580 1040 0 0 {name=l96 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1620 1070 0 0 {name=l97 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 1040 0 0 {name=l98 sig_type=std_logic lab=VSS}
+T {lower unit of the SB tail} 1640 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M24 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1270 0 0 {name=l99 sig_type=std_logic lab=RB}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l100 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l101 sig_type=std_logic lab=RB1}
+C {devices/lab_pin.sym} 20 1300 0 0 {name=l102 sig_type=std_logic lab=VSS}
+T {split tail of RB: two bias units in series (about 5 uA); the four tails are equal, their value is not critical (the mirror compares the pair's two sides)} 40 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1300 0 0 {name=M25 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1270 0 0 {name=l103 sig_type=std_logic lab=RB1}
+C {devices/lab_pin.sym} 380 1300 0 0 {name=l104 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 420 1330 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 1300 0 0 {name=l106 sig_type=std_logic lab=VSS}
+T {lower unit of the RB tail} 440 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=M26 L=0.75 W=18 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1270 0 0 {name=l107 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 780 1300 0 0 {name=l108 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 820 1330 0 0 {name=l109 sig_type=std_logic lab=CMS}
+C {devices/lab_pin.sym} 820 1300 0 0 {name=l110 sig_type=std_logic lab=VDDA}
+T {feeds the sense drains: 2 PMOS units (20 uA) for 10 uA of the pairs and 10 uA into the mirror} 840 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=M27 L=0.75 W=18 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1270 0 0 {name=l111 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=l112 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1220 1330 0 0 {name=l113 sig_type=std_logic lab=CMR}
+C {devices/lab_pin.sym} 1220 1300 0 0 {name=l114 sig_type=std_logic lab=VDDA}
+T {feeds the reference drains, matched to M26: CMS and CMR sit near the folding nodes, so the native drains have 0.5 V or more at every swing} 1240 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1300 0 0 {name=M28 L=0.5 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1270 0 0 {name=l115 sig_type=std_logic lab=CMS}
+C {devices/lab_pin.sym} 1580 1300 0 0 {name=l116 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 1620 1330 0 0 {name=l117 sig_type=std_logic lab=CMD}
+C {devices/lab_pin.sym} 1620 1300 0 0 {name=l118 sig_type=std_logic lab=VDDA}
+T {PMOS cascode, one finger of M8 at M8's current density (10 uA)} 1640 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=M29 L=0.5 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l119 sig_type=std_logic lab=CMR}
+C {devices/lab_pin.sym} -20 1560 0 0 {name=l120 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 20 1590 0 0 {name=l121 sig_type=std_logic lab=CMC}
+C {devices/lab_pin.sym} 20 1560 0 0 {name=l122 sig_type=std_logic lab=VDDA}
+T {PMOS cascode, matched to M28; its drain is the high-impedance CM control node CMC} 40 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=M30 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1530 0 0 {name=l123 sig_type=std_logic lab=CMD}
+C {devices/lab_pin.sym} 380 1560 0 0 {name=l124 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 420 1590 0 0 {name=l125 sig_type=std_logic lab=CMDS}
+C {devices/lab_pin.sym} 420 1560 0 0 {name=l126 sig_type=std_logic lab=VSS}
+T {NMOS cascode of the mirror diode, M10's density; gate at VCN so that M32 and M33 see the Vds of the sinks M12/M13} 440 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1560 0 0 {name=M31 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1530 0 0 {name=l127 sig_type=std_logic lab=CMC}
+C {devices/lab_pin.sym} 780 1560 0 0 {name=l128 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 820 1590 0 0 {name=l129 sig_type=std_logic lab=CMCS}
+C {devices/lab_pin.sym} 820 1560 0 0 {name=l130 sig_type=std_logic lab=VSS}
+T {NMOS cascode of the mirror output, matched to M30: CMC swings down to about 0.3 V (ss_cold needs 0.37 V)} 840 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1560 0 0 {name=M32 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1530 0 0 {name=l131 sig_type=std_logic lab=CMDS}
+C {devices/lab_pin.sym} 1180 1560 0 0 {name=l132 sig_type=std_logic lab=CMD}
+C {devices/lab_pin.sym} 1220 1590 0 0 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 1560 0 0 {name=l134 sig_type=std_logic lab=VSS}
+T {mirror diode (through M30), one bias unit at 10 uA} 1240 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1560 0 0 {name=M33 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1530 0 0 {name=l135 sig_type=std_logic lab=CMCS}
+C {devices/lab_pin.sym} 1580 1560 0 0 {name=l136 sig_type=std_logic lab=CMD}
+C {devices/lab_pin.sym} 1620 1590 0 0 {name=l137 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 1560 0 0 {name=l138 sig_type=std_logic lab=VSS}
+T {mirror output, matched to M32: CMC gets 4/(R1 + 2/gm) times the output CM error} 1640 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1820 0 0 {name=C1 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1790 0 0 {name=l139 sig_type=std_logic lab=VOUTP}
+C {devices/lab_pin.sym} 0 1850 0 0 {name=l140 sig_type=std_logic lab=CMC}
+T {compensation, 0.4 pF from VOUTP to CMC: for DM a load to a quiet node (phase margin >= 60 deg as a follower on 0.5 pF, reset state), for CM the Miller capacitor of the CMFB (with C2: 0.8 pF)} 40 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1820 0 0 {name=C2 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 1790 0 0 {name=l141 sig_type=std_logic lab=VOUTN}
+C {devices/lab_pin.sym} 400 1850 0 0 {name=l142 sig_type=std_logic lab=CMC}
+T {compensation, matched to C1} 440 1860 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -500 -250 0 0 {name=p1 lab=VINP}
+C {devices/ipin.sym} -500 -230 0 0 {name=p2 lab=VINN}
+C {devices/opin.sym} -500 -210 0 0 {name=p3 lab=VOUTP}
+C {devices/opin.sym} -500 -190 0 0 {name=p4 lab=VOUTN}
+C {devices/ipin.sym} -500 -170 0 0 {name=p5 lab=VSP}
+C {devices/ipin.sym} -500 -150 0 0 {name=p6 lab=VSN}
 T {VSP, VSN: the CMFB's sense gates (DDA M14, M17), tied to VOUTP, VOUTN by the section that
 uses the OTA. They are ports so that the stability bench can break the common-mode loop at a
-gate, as it breaks the differential loop at the input gates.} -480 -185 0 0 0.15 0.15 {}
-C {devices/ipin.sym} -500 -170 0 0 {name=p93 lab=VCM}
-C {devices/ipin.sym} -500 -150 0 0 {name=p94 lab=VBN}
-C {devices/ipin.sym} -500 -130 0 0 {name=p95 lab=VBP}
-C {devices/ipin.sym} -500 -110 0 0 {name=p96 lab=VCN}
-C {devices/ipin.sym} -500 -90 0 0 {name=p97 lab=VCP}
-C {devices/iopin.sym} -500 -70 0 0 {name=p98 lab=VDDA}
-C {devices/iopin.sym} -500 -50 0 0 {name=p99 lab=VSS}
+gate, as it breaks the differential loop at the input gates.} -480 -140 0 0 0.15 0.15 {}
+C {devices/ipin.sym} -500 -130 0 0 {name=p7 lab=VCM}
+C {devices/ipin.sym} -500 -110 0 0 {name=p8 lab=VBN}
+C {devices/ipin.sym} -500 -90 0 0 {name=p9 lab=VBP}
+C {devices/ipin.sym} -500 -70 0 0 {name=p10 lab=VCN}
+C {devices/ipin.sym} -500 -50 0 0 {name=p11 lab=VCP}
+C {devices/iopin.sym} -500 -30 0 0 {name=p12 lab=VDDA}
+C {devices/iopin.sym} -500 -10 0 0 {name=p13 lab=VSS}

@@ -26,12 +26,12 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=p10 lab=BIAS_EN}
 C {devices/lab_pin.sym} 20 130 0 0 {name=p11 lab=VSS}
 C {devices/lab_pin.sym} 20 100 0 0 {name=p12 lab=VSS}
 T {inverter BIAS_EN -> enb: minimum, static in operation} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPT L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 400 0 0 0 {name=MPT L=0.15 W=12 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=p13 lab=VDDA}
 C {devices/lab_pin.sym} 380 0 0 0 {name=p14 lab=enb}
 C {devices/lab_pin.sym} 420 30 0 0 {name=p15 lab=ra}
 C {devices/lab_pin.sym} 420 0 0 0 {name=p16 lab=VDDA}
-T {top switch 8/0.15: about 300 ohm, like the bottom one, so VCM moves by under 1 mV} 460 -60 0 0 0.2 0.2 {}
+T {top switch hvt 12/0.15: about 300 ohm, like the bottom one, so VCM moves by under 1 mV; hvt because a standard pfet of L 0.15 leaks about 0.4 uA here in power-down at ff_hot} 460 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 200 0 0 {name=RT L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 170 0 0 {name=p17 lab=ra}
 C {devices/lab_pin.sym} 400 230 0 0 {name=p18 lab=VCM}

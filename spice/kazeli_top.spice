@@ -5,7 +5,7 @@
 *   INP,INN -> kazeli_sec1 (first-order bilinear) -> X -> kazeli_biquad (Fleischer-Laker) -> Y
 *   The biquad inverts at DC, so OUTP is taken from YN and OUTN from YP: the macro is
 *   non-inverting. VSS is the one ground. The ADC samples OUTP/OUTN as CLK rises and must
-*   track in P2 only (from at least 5 ns after CLK falls): see the datasheet.
+*   track in P2 only: its track switch closes 5 to 15 ns after CLK falls (README, Interface).
 
 .include kazeli_caps.spice
 .include kazeli_sec1.spice

@@ -13,7 +13,7 @@ that showed them; all are schematic runs (no layout exists yet).
 ## Bias: the IBIAS pin and the VBN diode as one net
 - Failed: netlisting kazeli_bias with the IBIAS pin drawn straight onto the reference diode,
   whose node is also labelled VBN, gave one net with two names.
-- Fix: the pin reaches the diode node VBN through RB1, about 5 kohm of res_high_po (50 mV at
+- Fix: the pin reaches the diode node VBN through RB1, about 1.2 kohm of res_high_po (12 mV at
   10 uA), which also keeps the pad's capacitance off the bias line.
 
 ## Bias: mirror ratio error from unequal fingers
@@ -62,3 +62,83 @@ that showed them; all are schematic runs (no layout exists yet).
   than 1% of their value each period, so the 1% band measured ripple, not start-up.
 - Fix: the deck holds CLK, so BIAS_EN rises with EN and CLK_EN never does: the bias starts
   into OTAs held in reset (design review R7's state), with no ripple.
+
+## Clock generator and VCM: power-down leakage at ff_hot
+- Failed: powerdown at ff_hot read 4.14 uA against 2 uA (`signoff run` on a configuration with
+  the powerdown bench alone; a copy of kazeli_top with an ammeter in each block's VDDA gave
+  3.75 uA in kazeli_clkgen and 0.28 uA in kazeli_vcm).
+- Cause: a standard pfet_01v8 of L 0.15 leaks about 52 nA/um when off at ff_hot (a one-device
+  operating point); the clock generator's PMOS (195 um) and the VCM divider's top switch sit
+  off across the full supply in power-down. pfet_01v8_hvt leaks 0.07 nA/um and drives about
+  65% as much at ss_cold.
+- Fix: every PMOS of kazeli_clkgen is pfet_01v8_hvt at 1.5 times the width, and the VCM top
+  switch is hvt 12/0.15: 0.108 uA at ff_hot. The clock generator's non-overlap gap at ss_cold
+  is then 3.99 to 4.07 ns, just over the plan's 4 ns budget (clkgen_phases; not a locked row).
+
+## OTA: DDA common-mode feedback out of range at the signal peaks
+- Failed: THD at tt read -53.6 dBc (tone, first-cut OTA); a probe run showed biquad integrator
+  1's output common mode moving by 0.12 V at twice the signal frequency and H3 of V1 at -56 dBc;
+  ota_ol at ss_cold gave 52.2 dB at +/-0.35 V per side against 63 dB.
+- Cause: the DDA sense pairs (lvt 4/0.5 in weak inversion, 10 uA a pair) steer fully at about
+  +/-0.1 V, so the CMFB loses its common-mode gain at the peaks and rectifies the swing into a
+  CM shift; one output then runs into the PMOS cascode's headroom.
+- Fix: degenerated DDA pairs (split tails, 100 kohm res_high_po between the sources), linear to
+  +/-0.45 V per side; see the next notes for the devices and the second stage. THD at tt
+  -60.6 dBc and ss_cold ota_ol 64.7 / 56.1 dB at +/-0.35 / +/-0.45 V.
+
+## OTA: lvt DDA sense devices have no headroom when degenerated
+- Failed: with lvt sense devices (Vgs 0.58 V at tt, 0.64 V at ss_cold at 5 uA) the source of
+  a degenerated pair would sit below its current sink from about -0.25 V of swing.
+- Fix: native nfet_05v0_nvt 10/0.9 sense devices (Vgs 0.06 to 0.4 V).
+
+## OTA: native DDA into a standard PMOS diode
+- Failed: the reference devices went into triode: CM offset -161 mV at ss_cold, -32 mV at tt.
+- Cause: the diode node sat at 0.36 V at ss_cold (standard pfet Vsg 1.26 V).
+- Fix: the DDA drains fold into PMOS sources and cascodes. A resistor in series with the diode
+  as a level shift was tried first; it shifted the wrong way (-381 mV) and was dropped.
+
+## OTA: one-stage CMFB, static CM error
+- Failed: with an lvt PMOS diode and lvt CMFB share, A0 fell to 65.3 dB at ss_cold and the static
+  CM error was -74 to +97 mV over the corners.
+- Cause: a one-stage CMFB leaves the folding currents' ratio error times about 0.6 V as CM error;
+  the PMOS units were +8.6% at ff_hot and the DDA sinks +8%.
+- Fix: a two-stage CMFB: a cascoded NMOS mirror turns the DDA's difference into a high-gain node
+  CMC, which drives an 80 uA share of the folding current; the 0.4 pF compensation capacitors go
+  from each output to CMC (Miller for the CM loop). DC output CM within -3.3 to +0.9 mV of VCM
+  over +/-0.45 V at the four corners (ota_ol sweep).
+
+## Stability bench: the low-frequency sign check rejected the two-stage CM loop
+- Failed: the check required the loop phase at 1 kHz within 60 degrees of zero; the two-stage
+  CMFB's dominant pole near 400 Hz puts it at -65 to -80 degrees.
+- Fix: the limit is 120 degrees (a positive-feedback loop reads near 180), with the reason in
+  benches/stability.sp.
+
+## OTA: the slewing side's folding node collapsed
+- Failed: integrator 2's P2 residual at 45 ns was 0.23% at tt (settle_p2).
+- Cause: 160 uA of tail against 130 uA of folding current: the folding node fell to 0.33 V and
+  recovered late.
+- Fix: 140 uA folding current a side and wider NMOS cascodes: 0.15% at tt.
+
+## Bench ADC: its own third harmonic
+- Failed: with the improved OTA, THD at tt read -60.6 dBc while the filter's output sampled
+  1.5 ns before CLK rises had H3 at -69.6 dBc; the bench ADC alone on an ideal 1 Vppd 200 kHz
+  sine read H3 at -63.7 dBc (20/0.15 bottom-plate switch).
+- Cause: once the bottom plate floats, the track switch's signal-dependent charge injection
+  reaches the sample in proportion to the bottom node's parasitic capacitance, which the large
+  bottom-plate switch set. A slower gate edge on that switch changed nothing (-63.6 dBc).
+- First fix failed: a 2/0.15 switch gave -66.8 dBc at tt in the whole filter but did not settle
+  the 1 pF kick at ss_cold (gain -1.54 dB, THD -28 dBc; the ADC alone -28.6 dBc).
+- Fix: 8/0.15: the ADC alone reads -69.7 dBc at tt, -70.9 at ss_cold, -71.8 at ss_hot
+  (benches/kazeli_tb.spice; dev runs of the ADC on an ideal sine).
+
+## Powerdown figure below the unit's resolution
+- Failed: signoff judged ipd_ua = 0.00028 at ss_cold "not printed in uA" and left the row
+  unmeasured.
+- Fix: the leakage really is a fraction of a nA there: the bench declares
+  `as_printed = ["ipd_ua"]` (signoff/kazeli.toml).
+
+## Tool traps met
+- Plain ngspice without signoff's start-up file (`ngbehavior=hsa`) gave another operating point
+  for the OTA (a_035 63.6 against 39.3 dB): hand runs take signoff's start-up file.
+- `let adcp = v(adcp) - v(xtb.botp)` replaces the node's vector: a later `v(adcp)` is the difference.
+- Two `signoff sim` runs of one bench at once are refused unless each has its own `--out`.
