@@ -54,30 +54,30 @@ drawn yet; every figure below is from the schematic netlists.
 
 ## Results
 
-Schematic figures (no layout yet), each from `signoff sim signoff/kazeli.toml BENCH --corner C`
-on this tree (the same benches and seeds that `signoff run` uses in CI); worst over the corners
-unless stated. Mismatch rows: six fixed-seed samples at tt.
+Schematic figures (no layout yet) from `.ci/run` on a clean clone of this tree on 2026-12-24
+(`signoff run signoff/kazeli.toml`, verdict SIGNOFF OPEN: all that fails is in signoff/pending;
+its spec/values.csv). Mismatch rows: six fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.102 | -0.056 | -0.111 | -0.139 | tone |
 | THD, same run | <= -60 dBc | -64.5 | -63.0 | -60.6 | -75.9 | tone |
-| Gain / THD, mismatch | as above | -0.110 / -64.5 worst | | | | tone |
-| Response at 1 MHz re 200 kHz (track at CLK fall + 5 ns) | -2.45 +/- 0.4 dB | -2.222 | -2.286 | -2.245 | -2.182 | response |
-| Same, track at + 15 ns (project row response_late) | -2.45 +/- 0.4 dB | -2.223 | -2.290 | -2.251 | -2.183 | response |
-| Main function: 3 MHz re 200 kHz | <= -26 dB | -29.20 | -28.98 | -28.89 | -29.23 | response |
+| Gain / THD, mismatch (worst sample) | as above | -0.110 / -64.5 | | | | tone |
+| Response at 1 MHz re 200 kHz (track at CLK fall + 5 ns) | -2.45 +/- 0.4 dB | -2.223 | -2.287 | -2.247 | -2.181 | response |
+| Same, track at + 15 ns (project row response_late) | -2.45 +/- 0.4 dB | -2.225 | -2.293 | -2.255 | -2.183 | response |
+| Main function: 3 MHz re 200 kHz | <= -26 dB | -29.21 | -29.00 | -28.90 | -29.23 | response |
 | Analog supply, enabled | <= 1.8 mA (tt) | 1.126 | | | | supply |
 | Analog supply, power-down | <= 2 uA | 0.0011 | 0.0003 | 0.0028 | 0.108 | powerdown |
-| Wake-up to 1%, DC input | <= 3 us (stretch 2) | 2.1 | 2.1 | 2.2 | 2.1 | wakeup |
-| Bias start-up | <= 1000 ns | 334 | 418 | 302 | 252 | startup |
+| Wake-up to 1%, DC input | <= 3 us (stretch 2) | 2.1 | 2.2 | 2.2 | 2.1 | wakeup |
+| Bias start-up (mismatch worst 338 ns at tt) | <= 1000 ns | 334 | 418 | 302 | 252 | startup |
 | DM phase margin, worst OTA and state | >= 60 deg | 75.3 | 78.1 | 77.4 | 75.8 | stability |
 | CM phase margin, worst OTA and state | >= 45 deg | 58.1 | 60.2 | 59.2 | 55.6 | stability |
-| Output offset, no trim (reported) | none | 3 sigma about the mean -12.4 to +17.3 mV | | | | tone |
-| Dynamic range, model match | >= 66 dB; <= 0.3 dB | the model is not built yet (signoff/pending) | | | | model |
+| Output offset, no trim (reported) | none | 3 sigma about the mean: -12.4 to +17.3 mV | | | | tone |
+| Dynamic range; model match | >= 66 dB; <= 0.3 dB | the model is not built yet (signoff/pending) | | | | model |
 
-The response, stability, power-down and wake-up figures were taken before the bench ADC's
-bottom-plate switch was set to 8/0.15 (at 20/0.15 or 2/0.15; docs/failures.md), the tone
-figures after; CI's run gives them all for the present bench. Design-review runs and their figures: docs/review.md.
+The planted K1 phase-swap fault fails response_1m (faults check passed). The stretch wake-up
+row (2 us) is missed at every corner. CI's wall time was 1694 s. Design-review runs and their
+figures: docs/review.md.
 
 ## Commands
 

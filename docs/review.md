@@ -15,7 +15,7 @@ a "recorded run" was made once with the command given and its figures are writte
 | R6 planted phase fault on K1, not K3 | [[fault]] tests/faults/k1_phase_swap.patch fails spec:response_1m in CI; the model's seven branch-swap tests come with the model (pending) | [[fault]] in CI |
 | R7 reset state with phases open | stability bench in three held states (P1, P2, reset with every phase open), DM and CM, at every corner in CI; startup bench holds CLK after EN, so the OTAs sit in that state while the bias starts, and prints v1_ring_mv (peak-to-peak of V1 over the last 1 us) | CI: every PM row met, worst DM 75.3 deg (bq1, tt), worst CM 55.6 deg (sec1, ff_hot); v1_ring_mv at most 0.00023 mV (0.23 uV) at every corner and mismatch sample |
 | R8 tone window after the start transient | benches/measure.py refuses a window starting fewer than 40 samples after READY (tests/test_measure.py: test_r8_decaying_transient, test_tone_window_starts_after_ready); recorded: windows at 40 and 60 samples of one tt tone run (below) | recorded: one tt tone run, 50-sample windows from 40 and 60 samples after READY: THD -64.480 and -64.489 dBc, gain -0.10236 and -0.10234 dB |
-| R9 CI time | supply averaged over 50 cycles; CI's wall time on a clean clone (below) | CI prints its wall time at its end (.ci/run); the clean-clone figure is recorded below |
+| R9 CI time | supply averaged over 50 cycles; CI's wall time on a clean clone (below) | recorded: `.ci/run` on a clean clone with an empty HOME took 1694 s (28.2 min), spec 1228 s and faults 458 s of it |
 | R10 planted DR fault sized from the margin | comes with the model and the DR fault (pending) | not built yet |
 
 ## Recorded runs
@@ -66,3 +66,5 @@ On the tone run of `signoff sim signoff/kazeli.toml tone --corner tt`, measure.p
 The whole-filter benches run with the time step bounded at 1 ns (tone) and 2 ns (response);
 a tone run (16 us) took 7.5 minutes with ten runs sharing eight cores, a response run
 (3 x 10.5 us, two track timings at once) about 9 minutes.
+`git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) bash .ci/run` on 2026-12-24: CI wall
+time 1694 s; the spec check 1228 s, the faults check (response_1m at four corners) 458 s.
