@@ -10,8 +10,9 @@
 *   the top plate tracks the output through a kit-transistor switch in P2 only (it closes
 *   tdtrk after CLK falls, 5 ns in the benches: design review R2, and opens as CLK rises);
 *   the bottom plate is held at vdd/2 by a switch that opens 1 ns earlier, which freezes the
-*   charge: the sample is V(ADCP) - V(BOTP), free of the track switch's signal-dependent
-*   charge injection (a plain top-plate switch of this size adds +3% of gain). Both plates
+*   charge: the sample is V(ADCP) - V(BOTP), which keeps out most of the track switch's
+*   signal-dependent charge injection (a plain top-plate switch of this size adds +3% of gain;
+*   what is left comes through the bottom node's parasitic, see kazeli_tb_adc). Both plates
 *   are reset to vdd/2 late in CLK high (20 to 40 ns after CLK rises), so every track starts
 *   with a full kick. The decks write the samples as adcp = v(adcp) - v(xtb.botp), adcn alike.
 * CLK crosses half supply at 0.5 ns and 50.5 ns of each 100 ns period after tclk.
