@@ -1,4 +1,6 @@
-* Kazeli bench-side circuits, shared by the whole-filter decks (not part of the macro).
+* ==============================================================================================
+* kazeli_tb.spice        bench-side circuits: drive, reference and the ADC
+* ==============================================================================================
 *
 * kazeli_tb drives kazeli_top as the receiver would and loads it with the receiver's ADC:
 * - CLK: 10 MHz square wave, 1 ns edges, through 50 ohm; it starts at tclk.
@@ -14,7 +16,7 @@
 *   signal-dependent charge injection (a plain top-plate switch of this size adds +3% of gain;
 *   what is left comes through the bottom node's parasitic, see kazeli_tb_adc). Both plates
 *   are reset to vdd/2 late in CLK high (20 to 40 ns after CLK rises), so every track starts
-*   with a full kick. The decks write the samples as adcp = v(adcp) - v(xtb.botp), adcn alike.
+*   with a full kick. The decks write adcp = v(adcp) - v(xtb.xadc.botp), adcn alike.
 * CLK crosses half supply at 0.5 ns and 50.5 ns of each 100 ns period after tclk.
 
 .subckt kazeli_tb VDDA VDDD VSS INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN
@@ -35,7 +37,13 @@ VIPD INPS INPT PWL(0 0 {tdc} 0 {tdc+1n} {vdc/2})
 VIND INNS INNT PWL(0 0 {tdc} 0 {tdc+1n} {-vdc/2})
 RIP INPS INP 1k
 RIN INNS INN 1k
-* ADC timing: track from CLK fall + tdtrk to CLK rise; reset late in CLK high
+XADC OUTP OUTN ADCP ADCN VDDA VSS kazeli_tb_adcs tclk={tclk} tdtrk={tdtrk}
+.ends kazeli_tb
+
+* The receiver's ADC, both sides, with its timing from the bench clock (CLK crossing half
+* supply at tclk + 0.5 ns + 100 ns k): track from CLK falling + tdtrk to CLK rising, reset late
+* in CLK high. Its internal nodes (TRK, BTK, BOTP, BOTN) are written by the decks.
+.subckt kazeli_tb_adcs OUTP OUTN ADCP ADCN VDDA VSS tclk=0 tdtrk=5n
 VTRK TRK VSS PULSE(0 {vdd} {tclk+50.25n+tdtrk} 0.5n 0.5n {49.45n-tdtrk} 100n)
 VTRKB TRKB VSS PULSE({vdd} 0 {tclk+50.25n+tdtrk} 0.5n 0.5n {49.45n-tdtrk} 100n)
 VRST ARST VSS PULSE(0 {vdd} {tclk+20n} 0.5n 0.5n 19.5n 100n)
@@ -45,7 +53,7 @@ VBTK BTK VSS PULSE(0 {vdd} {tclk+20n} 0.5n 0.5n 78.95n 100n)
 VREF AREF VSS {vdd/2}
 XADCP OUTP ADCP BOTP TRK TRKB BTK ARST ARSTB AREF VDDA VSS kazeli_tb_adc
 XADCN OUTN ADCN BOTN TRK TRKB BTK ARST ARSTB AREF VDDA VSS kazeli_tb_adc
-.ends kazeli_tb
+.ends kazeli_tb_adcs
 
 * One side of the ADC: track switch (lvt pair, 10/0.15 and 20/0.35: about 0.2 to 0.9 kohm,
 * under 1 ns on 1 pF), the 1 pF hold capacitor (W = L = 22.2 um: 2 fF/um2 on 22.35 x 22.35),

@@ -2,9 +2,9 @@
 """Sampled-data figures of the Kazeli filter from the tables its ngspice benches write.
 
     measure.py tone FILE --freq 200e3 --amp 0.5 [--nwin 100] [--skip 40]
-    measure.py response F200 F1M F3M --amp 0.5 [--nwin 100] [--skip 40]
-    measure.py wakeup FILE [--tol 0.01]
-    common: [--vdd V] [--hold 3e-9]
+    measure.py response F200 F1M F3M --amp 0.5 [--nwin 100 | --nwin 50 10 10] [--skip 40]
+    measure.py wakeup FILE [--tol 0.01] [--vdc 0.5]
+    common: [--vdd V] [--hold 3e-9] [--track-end 1.5e-9]
 
 Input: the table of ngspice's `wrdata` after
     set wr_singlescale
@@ -17,8 +17,14 @@ of numbers per time point, the time column first. Columns are found by name, in 
 Sampling (the bench's ADC: 1 pF per side, tracks in P2, holds from CLK rising):
     threshold   th = vdd/2, with vdd from --vdd, else the highest v(clk)
     edge k      t_k, the k-th rising crossing of v(clk) through th (linear interpolation)
-    sample k    y_k = (v(adcp) - v(adcn)) at t_k + hold (linear interpolation)
+    sample k    y_k = (v(adcp) - v(adcn)) at t_k + offset (linear interpolation)
     fs          1 / mean clock period; every period must lie within 1% of the mean
+The filter's own figures are taken at the end of the ADC's track, offset = -track_end: the
+voltage across the 1 pF while it still tracks the output, the value an ideal ADC takes. The
+table must then hold v(trk), the track switch's gate, and every such instant must find it
+above th (the track still closed); a later instant is refused. Without --track-end every
+figure is the held sample, offset = +hold. tone prints the held sample's THD beside the
+filter's as thd_adc_db, the bench ADC's own figure.
 READY's and EN's instants are their first rising crossings of th.
 
 tone:     the window is nwin samples from sample r + skip, r the first sample after READY
@@ -32,19 +38,23 @@ tone:     the window is nwin samples from sample r + skip, r the first sample af
                       0..nwin/2; harmonics that fold onto DC or onto m are left out, and a bin
                       reached by several harmonics is counted once
           offset_mv = 1000 * mean of the window
-response: the fundamental of each of three runs (200 kHz, 1 MHz, 3 MHz) as in tone:
+response: the fundamental of each of two or three runs (200 kHz, 1 MHz[, 3 MHz]) as in tone:
           resp_1m_db = 20 log10(A_1M / A_200k), rej_3m_db = 20 log10(A_3M / A_200k);
           gain_200k_db as tone's gain_db.
 wakeup:   the samples from the first edge after EN rises; settled value y_s = mean of the last
           10 samples (|y_s| must exceed 1 mV); k = the first sample after which every sample
           lies within tol * |y_s| of y_s, which must come before those last 10:
-          t_wake_us = (t_k - t_EN) * 1e6.
+          t_wake_us = (t_k - t_EN) * 1e6; with --vdc, gain_dc = y_s / vdc, with its sign
+          (the macro is non-inverting: +1).
+A run log ($SIGNOFF_DIR/run.log) that shows a second definition of kazeli_biquad ignored is
+refused: a schematic core must never stand in for the extracted one unnoticed.
 Any missing or garbled file, missing column, NaN, too few samples, missing READY or EN edge,
 or a window that is not coherent stops with a message and exit status 2.
 """
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -152,11 +162,15 @@ def first_rise(table, name, th):
 
 
 def sample(table, th, hold):
-    """Edge times, held differential samples y_k, and fs from the clock edges."""
+    """Edge times, differential samples y_k at t_k + hold, and fs from the clock edges.
+
+    A negative hold samples before CLK rises, at the end of the ADC's track: v(trk) must be
+    above th there.
+    """
     t = table["time"]
     edges = rising_crossings(t, column(table, "clk"), th)
     diff = column(table, "adcp") - column(table, "adcn")
-    edges = edges[edges + hold <= t[-1]]
+    edges = edges[(edges + hold <= t[-1]) & (edges + hold >= t[0])]
     if len(edges) < 3:
         raise MeasureError("%s: fewer than 3 clock edges" % table["_path"])
     periods = np.diff(edges)
@@ -164,6 +178,20 @@ def sample(table, th, hold):
     if np.max(np.abs(periods - tp)) > PERIOD_TOL * tp:
         raise MeasureError("%s: clock periods spread more than %g%% (%.4g to %.4g ns)" % (
             table["_path"], 100 * PERIOD_TOL, periods.min() * 1e9, periods.max() * 1e9))
+    if hold < 0:
+        # edges before the ADC's first track have nothing to take; every later one must
+        # find the track still closed
+        trk = np.interp(edges + hold, t, column(table, "trk"))
+        tracking = np.nonzero(trk > th)[0]
+        first = int(tracking[0]) if len(tracking) else 0
+        late = np.nonzero(trk[first:] <= th)[0]
+        if len(late):
+            k = first + int(late[0])
+            raise MeasureError("%s: sample at %.4g ns finds the ADC's track open (v(trk) = %.3g V)" % (
+                table["_path"], (edges[k] + hold) * 1e9, trk[k]))
+        edges = edges[first:]
+        if len(edges) < 3:
+            raise MeasureError("%s: fewer than 3 tracked clock edges" % table["_path"])
     y = np.interp(edges + hold, t, diff)
     return edges, y, 1.0 / tp
 
@@ -234,12 +262,21 @@ def tone(table, freq, amp, nwin=100, skip=MIN_SKIP, vdd=None, hold=3e-9, min_ski
 
 
 def response(tables, amp, nwin=100, skip=MIN_SKIP, vdd=None, hold=3e-9):
-    freqs = (200e3, 1e6, 3e6)
-    g = [tone(tb, f, amp, nwin, skip, vdd, hold)["gain_db"] for tb, f in zip(tables, freqs)]
-    return {"gain_200k_db": g[0], "resp_1m_db": g[1] - g[0], "rej_3m_db": g[2] - g[0]}
+    if len(tables) not in (2, 3):
+        raise MeasureError("response takes two or three runs (200 kHz, 1 MHz[, 3 MHz]), got %d" % len(tables))
+    freqs = (200e3, 1e6, 3e6)[:len(tables)]
+    nwins = list(nwin) if isinstance(nwin, (list, tuple)) else [nwin] * len(tables)
+    if len(nwins) != len(tables):
+        raise MeasureError("response takes one window length or one a run: %d runs, %d lengths" % (
+            len(tables), len(nwins)))
+    g = [tone(tb, f, amp, n, skip, vdd, hold)["gain_db"] for tb, f, n in zip(tables, freqs, nwins)]
+    fig = {"gain_200k_db": g[0], "resp_1m_db": g[1] - g[0]}
+    if len(g) == 3:
+        fig["rej_3m_db"] = g[2] - g[0]
+    return fig
 
 
-def wakeup(table, tol=0.01, vdd=None, hold=3e-9):
+def wakeup(table, tol=0.01, vdd=None, hold=3e-9, vdc=None):
     th = threshold(table, vdd)
     edges, y, _ = sample(table, th, hold)
     t_en = first_rise(table, "en", th)
@@ -254,7 +291,27 @@ def wakeup(table, tol=0.01, vdd=None, hold=3e-9):
     k = int(outside[-1]) + 1 if len(outside) else 0
     if k > len(y) - SETTLE_TAIL:
         raise MeasureError("%s: record ends before the output settles within %g" % (table["_path"], tol))
-    return {"t_wake_us": (edges[k] - t_en) * 1e6}
+    fig = {"t_wake_us": (edges[k] - t_en) * 1e6}
+    if vdc is not None:
+        if vdc == 0:
+            raise MeasureError("--vdc must not be zero")
+        fig["gain_dc"] = ys / vdc
+    return fig
+
+
+def check_log(base=None):
+    """Refuse a run whose log shows a second kazeli_biquad ignored by ngspice."""
+    base = base if base is not None else os.environ.get("SIGNOFF_DIR")
+    if not base:
+        return
+    path = os.path.join(base, "run.log")
+    if not os.path.exists(path):
+        return
+    with open(path, errors="replace") as f:
+        for ln in f:
+            if "redefinition" in ln.lower() and re.search(r"\bkazeli_biquad\b", ln.lower()):
+                raise MeasureError("%s: %s: a second kazeli_biquad was defined; the core simulated "
+                                   "may not be the one configured" % (path, ln.strip()))
 
 
 def main(argv=None):
@@ -262,7 +319,8 @@ def main(argv=None):
     sub = ap.add_subparsers(dest="cmd", required=True)
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--vdd", type=float, help="supply; threshold vdd/2 (default: max v(clk)/2)")
-    common.add_argument("--hold", type=float, default=3e-9, help="sample delay after CLK rises, s")
+    common.add_argument("--hold", type=float, default=3e-9, help="held sample: delay after CLK rises, s")
+    common.add_argument("--track-end", type=float, help="filter's own sample: time before CLK rises, s")
     p = sub.add_parser("tone", parents=[common])
     p.add_argument("file")
     p.add_argument("--freq", type=float, required=True)
@@ -270,23 +328,34 @@ def main(argv=None):
     p.add_argument("--nwin", type=int, default=100)
     p.add_argument("--skip", type=int, default=MIN_SKIP)
     p = sub.add_parser("response", parents=[common])
-    p.add_argument("files", nargs=3, metavar="F")
+    p.add_argument("files", nargs="+", metavar="F", help="200 kHz, 1 MHz and optionally 3 MHz runs")
     p.add_argument("--amp", type=float, required=True)
-    p.add_argument("--nwin", type=int, default=100)
+    p.add_argument("--nwin", type=int, nargs="+", default=[100], help="one length, or one a run")
     p.add_argument("--skip", type=int, default=MIN_SKIP)
     p = sub.add_parser("wakeup", parents=[common])
     p.add_argument("file")
     p.add_argument("--tol", type=float, default=0.01)
+    p.add_argument("--vdc", type=float, help="differential DC input, V: prints gain_dc")
     a = ap.parse_args(argv)
     try:
+        if a.hold <= 0:
+            raise MeasureError("--hold must be positive: the held sample follows CLK rising")
+        if a.track_end is not None and a.track_end <= 0:
+            raise MeasureError("--track-end must be positive: the track ends before CLK rises")
+        at = -a.track_end if a.track_end is not None else a.hold
+        check_log()
         if a.cmd == "tone":
             if a.amp <= 0:
                 raise MeasureError("--amp must be positive")
-            fig = tone(read_table(a.file), a.freq, a.amp, a.nwin, a.skip, a.vdd, a.hold)
+            tb = read_table(a.file)
+            fig = tone(tb, a.freq, a.amp, a.nwin, a.skip, a.vdd, at)
+            if a.track_end is not None:
+                fig["thd_adc_db"] = tone(tb, a.freq, a.amp, a.nwin, a.skip, a.vdd, a.hold)["thd_db"]
         elif a.cmd == "response":
-            fig = response([read_table(f) for f in a.files], a.amp, a.nwin, a.skip, a.vdd, a.hold)
+            nwin = a.nwin[0] if len(a.nwin) == 1 else a.nwin
+            fig = response([read_table(f) for f in a.files], a.amp, nwin, a.skip, a.vdd, at)
         else:
-            fig = wakeup(read_table(a.file), a.tol, a.vdd, a.hold)
+            fig = wakeup(read_table(a.file), a.tol, a.vdd, at, a.vdc)
     except MeasureError as e:
         print("measure.py: error: %s" % e, file=sys.stderr)
         return 2

@@ -10,6 +10,7 @@ XDUT VDDA VDDD 0 INP INN OUTP OUTN VCM CLK EN IBIAS READY kazeli_top
 XTB VDDA VDDD 0 INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN kazeli_tb fin=200k amp=0 ten=1 tclk=1
 .save i(VDDA)
 .control
+option klu
 tran 1n 4u
 meas tran iavg AVG i(VDDA) FROM=2u TO=4u
 let ipd = -iavg*1e6

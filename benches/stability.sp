@@ -14,6 +14,7 @@ Kazeli stability: each OTA's differential and common-mode loop in three held sta
 * Loop gain T = -(return)/(injected side); phase margin 180 + phase(T) where |T| falls
 * through 1. Each figure is the worst of the three states.
 .include $ROOT/spice/kazeli_top.spice
+.include $ROOT/spice/kazeli_loads.spice
 .include $ROOT/benches/kazeli_tb.spice
 .param sp1=1 sp2=0 srst=0 d0=0 d1=0 d2=0 c0=0 c1=0 c2=0
 VDDA VDDA 0 {vdd}
@@ -40,7 +41,7 @@ RINN INS INN 1k
 * networks
 XSC1 INP INN OP0 ON0 GA0 GB0 VCM RST P1 P1B P1E P1EB P2 P2B P2E P2EB VDDA 0 kazeli_sec1_sc
 XSC2 OP0 ON0 OP2 ON2 OP1 ON1 GA1 GB1 GA2 GB2 VCM RST P1 P1B P1E P1EB P2 P2B P2E P2EB VDDA 0
-+ kazeli_biquad_sc
++ kazeli_biquad_sc_loaded
 * the ADC on Y, tracking in P2 (its bottom plate held at AREF)
 VAREF AREF 0 {vdd/2}
 VTRK TRK 0 {vdd*sp2}

@@ -13,8 +13,9 @@ VDDA VDDA 0 {vdd}
 VDDD VDDD 0 {vddd}
 XDUT VDDA VDDD 0 INP INN OUTP OUTN VCM CLK EN IBIAS READY kazeli_top
 XTB VDDA VDDD 0 INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN kazeli_tb amp=0 ten=200n tclk=1
-.save v(en) v(xdut.vbn) v(xdut.vbp) v(xdut.vcn) v(xdut.vcp) v(xdut.xbq.v1p) v(xdut.xbq.v1n)
+.save v(en) v(xdut.vbn) v(xdut.vbp) v(xdut.vcn) v(xdut.vcp) v(xdut.v1p) v(xdut.v1n)
 .control
+option klu
 tran 1n 2.2u
 meas tran ven FIND v(en) AT=2u
 let vh = ven/2
@@ -35,7 +36,7 @@ foreach n xdut.vbn xdut.vbp xdut.vcn xdut.vcp
 end
 let tstart = (tlast - ten)*1e9
 echo "t_start_ns = $&tstart"
-let v1d = v(xdut.xbq.v1p) - v(xdut.xbq.v1n)
+let v1d = v(xdut.v1p) - v(xdut.v1n)
 let late = time gt 1.2u
 let v1hi = vecmax(v1d*late - 10*(1-late))
 let v1lo = vecmin(v1d*late + 10*(1-late))

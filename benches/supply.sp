@@ -10,6 +10,7 @@ XDUT VDDA VDDD 0 INP INN OUTP OUTN VCM CLK EN IBIAS READY kazeli_top
 XTB VDDA VDDD 0 INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN kazeli_tb fin=200k amp=0.5 ten=100n
 .save i(VDDA) v(ready)
 .control
+option klu
 tran 1n 7.05u
 meas tran vrd FIND v(ready) AT=7u
 let vh = vrd/2

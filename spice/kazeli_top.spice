@@ -1,15 +1,18 @@
-* kazeli_top: the Kazeli macro (hand-written). Includes the sections and the unit arrays;
-* the leaf cells (kazeli_ota, kazeli_tg, kazeli_bias, kazeli_vcm, kazeli_clkgen) and the
-* sequencer (kazeli_seq, kit standard cells on VDDD) are supplied beside it.
+* ==============================================================================================
+* kazeli_top.spice       the Kazeli macro, hand-written top level
+* ==============================================================================================
 *
 *   INP,INN -> kazeli_sec1 (first-order bilinear) -> X -> kazeli_biquad (Fleischer-Laker) -> Y
 *   The biquad inverts at DC, so OUTP is taken from YN and OUTN from YP: the macro is
 *   non-inverting. VSS is the one ground. The ADC samples OUTP/OUTN as CLK rises and must
 *   track in P2 only: its track switch closes 5 to 15 ns after CLK falls (README, Interface).
+*
+* The leaf cells, the sequencer and the biquad core are supplied beside this file by the
+* sign-off configuration: kazeli_biquad as its extraction once drawn, else its device-only
+* schematic. Nothing here defines kazeli_biquad, so a run cannot fall back on a schematic core
+* unnoticed.
 
-.include kazeli_caps.spice
 .include kazeli_sec1.spice
-.include kazeli_biquad.spice
 
 .subckt kazeli_top VDDA VDDD VSS INP INN OUTP OUTN VCM CLK EN IBIAS READY
 * wake-up sequencer (kit cells on VDDD): BIAS_EN follows EN, CLK_EN after two flops,
@@ -20,7 +23,7 @@ XVCM BIAS_EN VCM VDDA VSS kazeli_vcm
 XCLK CLK CLK_EN P1 P1B P1E P1EB P2 P2B P2E P2EB VDDA VSS kazeli_clkgen
 XSEC1 INP INN XP XN VCM INT_RST P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN VCP VDDA VSS kazeli_sec1
 * Y of the biquad: YP to OUTN and YN to OUTP (the biquad's DC gain is -1)
-XBQ XP XN OUTN OUTP VCM INT_RST P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN VCP VDDA VSS kazeli_biquad
+XBQ XP XN OUTN OUTP V1P V1N VCM INT_RST P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN VCP VDDA VSS kazeli_biquad
 
 * ---- estimated wire loads (schematic) ----
 * phase lines across both sections, about 600 um of metal 2 each: 100 fF

@@ -31,15 +31,21 @@ def pwl(points, t):
 
 
 def write_table(path, s, a=None, t_en=30 * NS, t_ready=None, ready_pulses=None,
-                split=(0.5, 0.5), names=("clk", "en", "ready", "adcp", "adcn"), garble=None):
-    """Table of len(s) clock periods; s[k] held from edge k, a[k] shown in the low phase before it."""
+                split=(0.5, 0.5), names=("clk", "en", "ready", "adcp", "adcn"), garble=None,
+                trk_open=0.3 * NS):
+    """Table of len(s) clock periods; s[k] held from edge k, a[k] shown in the low phase before it.
+
+    A trk column (when named) is high from 5 ns after CLK falls to trk_open before CLK rises.
+    """
     n = len(s)
     s = np.asarray(s, float)
     a = 0.5 * s if a is None else np.asarray(a, float)
-    clk, dif = [], []
+    clk, dif, trk = [], [], [(0, 0)]
     for k in range(n):
         tk = T0 + k * T
         clk += [(tk - 0.5 * NS, 0), (tk + 0.5 * NS, VDD), (tk + 49.5 * NS, VDD), (tk + 50.5 * NS, 0)]
+        trk += [(tk + 54.75 * NS, 0), (tk + 55.25 * NS, VDD),
+                (tk + T - trk_open - 0.25 * NS, VDD), (tk + T - trk_open + 0.25 * NS, 0)]
         dif += [(tk + 0.5 * NS, a[k]), (tk + 1 * NS, s[k]), (tk + 50.5 * NS, s[k]),
                 (tk + 51 * NS, a[k + 1] if k + 1 < n else s[k])]
     t_end = T0 + n * T - 5 * NS
@@ -52,11 +58,12 @@ def write_table(path, s, a=None, t_en=30 * NS, t_ready=None, ready_pulses=None,
     for up, down in ready_pulses:
         rdy += [(up - 0.5 * NS, 0), (up + 0.5 * NS, VDD), (down - 0.5 * NS, VDD), (down + 0.5 * NS, 0)]
     rdy += [(t_end + 2, 0)]
-    times = sorted({p[0] for p in clk + dif + en + rdy if p[0] <= t_end})
+    trk += [(t_end + 1, 0)]
+    times = sorted({p[0] for p in clk + dif + en + rdy + trk if p[0] <= t_end})
     t = np.array(times)
     d = pwl(dif, t)
     cols = {"clk": pwl(clk, t), "en": pwl(en, t), "ready": pwl(rdy, t),
-            "adcp": VCM + split[0] * d, "adcn": VCM - split[1] * d}
+            "adcp": VCM + split[0] * d, "adcn": VCM - split[1] * d, "trk": pwl(trk, t)}
     with open(path, "w") as f:
         f.write(" time            " + "".join("%-16s" % ("v(%s)" % c) for c in names) + "\n")
         for i in range(len(t)):
@@ -382,3 +389,93 @@ def test_ngspice_header_form(tmp_path):
     tb = measure.read_table(str(p))
     assert set(k for k in tb if not k.startswith("_")) == {"time", "clk", "adcp"}
     assert tb["adcp"][1] == 0.9
+
+
+# ---------- R11: the filter's own sample at the end of the ADC's track ----------
+
+TRACKED = ("clk", "en", "ready", "adcp", "adcn", "trk")
+
+
+def test_track_end_is_the_filters_sample(tmp_path):
+    # the tracked value (the filter's output) is clean to -80 dBc; the held sample adds the
+    # ADC's own H3 of -66 dBc and a 2% gain: the filter's figures must not see either
+    h = 10 ** (-80 / 20)
+    a = sine(160, 200e3, 0.5, [(3, 0.5 * h)])
+    s = 1.02 * a + sine(160, 200e3, 0, [(3, 0.5 * H3)])
+    f = write_table(tmp_path / "t.txt", s, a=a, t_ready=READY, names=TRACKED)
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5, "--track-end", 1.5e-9)
+    assert rc == 0, err
+    assert fig["gain_db"] == pytest.approx(0.0, abs=1e-4)
+    assert fig["thd_db"] == pytest.approx(-80, abs=0.05)
+    # the ADC's H3 adds in phase to the filter's own, scaled by the 2% gain
+    assert fig["thd_adc_db"] == pytest.approx(20 * math.log10((1.02 * h + H3) / 1.02), abs=0.05)
+    # without --track-end every figure is the held sample's
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5)
+    assert rc == 0, err
+    assert fig["gain_db"] == pytest.approx(20 * math.log10(1.02), abs=1e-3)
+    assert "thd_adc_db" not in fig
+
+
+@pytest.mark.parametrize("opens,ok", [(1 * NS, True), (2 * NS, False)])
+def test_track_end_refused_after_track_opens(tmp_path, opens, ok):
+    # the track opens 1 ns or 2 ns before CLK rises: a sample 1.5 ns before CLK rises is
+    # taken in the first case and refused in the second
+    a = sine(160, 200e3, 0.5)
+    f = write_table(tmp_path / "t.txt", a, a=a, t_ready=READY, names=TRACKED, trk_open=opens)
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5, "--track-end", 1.5e-9)
+    if ok:
+        assert rc == 0, err
+    else:
+        assert rc != 0 and fig == {} and "track open" in err
+
+
+def test_track_end_needs_trk_column(tmp_path):
+    f = write_table(tmp_path / "t.txt", sine(160, 200e3, 0.5), t_ready=READY)
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5, "--track-end", 1.5e-9)
+    assert rc != 0 and fig == {} and "trk" in err
+
+
+@pytest.mark.parametrize("args", [("--track-end", -1e-9), ("--track-end", 0), ("--hold", -3e-9)])
+def test_sampling_instants_on_their_side_of_clk(tmp_path, args):
+    f = write_table(tmp_path / "t.txt", sine(160, 200e3, 0.5), t_ready=READY, names=TRACKED)
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5, *args)
+    assert rc != 0 and fig == {}
+
+
+def test_response_window_per_run(tmp_path):
+    # 200 kHz over 50 samples, 1 MHz and 3 MHz over 10; the records are only 60 samples long
+    # after READY + 40, so a 50-sample window at 1 MHz would not fit
+    files = []
+    for f, g, n in ((200e3, 1.0, 100), (1e6, 10 ** (-2.44 / 20), 60), (3e6, 10 ** (-30.6 / 20), 60)):
+        files.append(write_table(tmp_path / ("r%g.txt" % f), sine(n, f, 0.5 * g), t_ready=READY))
+    rc, fig, err = run("response", *files, "--amp", 0.5, "--nwin", 50, 10, 10)
+    assert rc == 0, err
+    assert fig["resp_1m_db"] == pytest.approx(-2.44, abs=1e-3)
+    assert fig["rej_3m_db"] == pytest.approx(-30.6, abs=1e-3)
+    rc, _, err = run("response", *files, "--amp", 0.5, "--nwin", 50)
+    assert rc != 0 and "too few samples" in err
+    rc, _, err = run("response", *files, "--amp", 0.5, "--nwin", 50, 10)
+    assert rc != 0 and "one a run" in err
+    # the core's bench has no 3 MHz run: two files give the 1 MHz figure alone
+    rc, fig, err = run("response", *files[:2], "--amp", 0.5, "--nwin", 50, 10)
+    assert rc == 0, err
+    assert fig["resp_1m_db"] == pytest.approx(-2.44, abs=1e-3) and "rej_3m_db" not in fig
+    rc, _, err = run("response", files[0], "--amp", 0.5)
+    assert rc != 0 and "two or three" in err
+
+
+@pytest.mark.parametrize("level,vdc,gain", [(0.5, 0.5, 1.0), (-0.5, 0.5, -1.0), (0.25, -0.5, -0.5)])
+def test_wakeup_dc_gain_with_sign(tmp_path, level, vdc, gain):
+    f = write_table(tmp_path / "w.txt", step(80, level, 25), t_en=T_EN)
+    rc, fig, err = run("wakeup", f, "--vdc", vdc)
+    assert rc == 0, err
+    assert fig["gain_dc"] == pytest.approx(gain, abs=1e-9)
+
+
+def test_log_with_second_core_refused(tmp_path, monkeypatch):
+    f = write_table(tmp_path / "t.txt", sine(160, 200e3, 0.5, [(3, 1e-4)]), t_ready=READY)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text("Warning: redefinition of .subckt kazeli_ota, ignored\n")
+    assert measure.main(["tone", f, "--freq", "200e3", "--amp", "0.5"]) == 0
+    (tmp_path / "run.log").write_text("Warning: redefinition of .subckt kazeli_biquad, ignored\n")
+    assert measure.main(["tone", f, "--freq", "200e3", "--amp", "0.5"]) == 2
