@@ -1,7 +1,8 @@
 # Kazeli build. Everything generated goes to build/ and is never committed.
 #   make netlist   xschem leaf cells -> build/netlist/NAME.spice
 #   make seq       sequencer RTL -> Yosys -> sky130_fd_sc_hd -> build/seq/kazeli_seq.spice
-#   make all       both
+#   make layout    the biquad core in Magic -> build/gds/kazeli_biquad.gds
+#   make all       all three
 #   make setup     installs what the project uses (Debian and Python packages)
 #   make typical   the whole filter at the typical corner: every whole-filter bench, one run each
 #   make test      the project's own tests (pytest)
@@ -16,7 +17,7 @@ PYTHON  ?= python3
 include rtl/seq.mk
 
 .PHONY: all netlist setup typical test check clean
-all: netlist seq
+all: netlist seq layout
 
 netlist: $(NETLIST)
 
@@ -43,10 +44,27 @@ typical: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side (DRC, LVS and extraction take one thread each); each
+# one's output is printed whole when it ends, and any that fails fails the check.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: all test
-	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
-	@echo "== signoff/pending (open items)"; cat signoff/pending
+	@mkdir -p build/check
+	@pids=; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/check/$$n.log 2>&1; echo $$? > build/check/$$n.rc ) & pids="$$pids $$!"; done; \
+	  wait $$pids; bad=; for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c"; cat build/check/$$n.log; \
+	  [ "$$(cat build/check/$$n.rc)" = 0 ] || bad="$$bad $$c"; done; \
+	  echo "== signoff/pending (open items)"; cat signoff/pending; \
+	  if [ -n "$$bad" ]; then echo "check: signoff run failed for:$$bad"; exit 1; fi
 
 clean:
 	rm -rf build
+
+# Biquad core layout: Magic in batch draws it from layout/*.tcl. A Tcl error leaves no GDS.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+layout:
+	@mkdir -p build/gds
+	@rm -f build/gds/kazeli_biquad.gds
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/kazeli_biquad.tcl </dev/null
+	@test -s build/gds/kazeli_biquad.gds || { echo "layout: build/gds/kazeli_biquad.gds was not written"; exit 1; }

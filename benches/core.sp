@@ -124,7 +124,7 @@ set wr_vecnames
 alterparam run=1
 alterparam fin=200k
 reset
-tran 2n 10.2u
+tran 2n 10.4u
 let adcp = v(adcp) - v(xadc.botp)
 let adcn = v(adcn) - v(xadc.botn)
 let trk = (v(xadc.trk) + v(xadc.btk) - abs(v(xadc.trk) - v(xadc.btk)))/2
@@ -132,7 +132,7 @@ wrdata core_200k.dat v(clk) v(ready) adcp adcn trk
 destroy all
 alterparam fin=1e6
 reset
-tran 2n 6u
+tran 2n 6.2u
 let adcp = v(adcp) - v(xadc.botp)
 let adcn = v(adcn) - v(xadc.botn)
 let trk = (v(xadc.trk) + v(xadc.btk) - abs(v(xadc.trk) - v(xadc.btk)))/2
