@@ -56,7 +56,8 @@ XBQ XP XN YP YN V1P V1N VCM INT_RST P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN 
 + kazeli_biquad
 
 * ---- load: the bench ADC on Y (its clock timing as kazeli_tb's, tclk = 0) -----------------
-XADC YP YN ADCP ADCN VDDA 0 kazeli_tb_adcs tclk=0 tdtrk=5n
+* In the held run it tracks throughout, so Y carries its 1 pF in every held state.
+XADC YP YN ADCP ADCN VDDA 0 kazeli_tb_adcs tclk=0 tdtrk=5n track={1-run}
 
 * ---- held-state probes: 5 uA differential steps into V1 and Y ------------------------------
 IV1 V1N V1P PWL(0 0 1u 0 1.001u {istep*(1-run)} 3u {istep*(1-run)} 3.001u 0 5u 0 5.001u {istep*(1-run)})

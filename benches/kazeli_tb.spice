@@ -43,13 +43,15 @@ XADC OUTP OUTN ADCP ADCN VDDA VSS kazeli_tb_adcs tclk={tclk} tdtrk={tdtrk}
 * The receiver's ADC, both sides, with its timing from the bench clock (CLK crossing half
 * supply at tclk + 0.5 ns + 100 ns k): track from CLK falling + tdtrk to CLK rising, reset late
 * in CLK high. Its internal nodes (TRK, BTK, BOTP, BOTN) are written by the decks.
-.subckt kazeli_tb_adcs OUTP OUTN ADCP ADCN VDDA VSS tclk=0 tdtrk=5n
-VTRK TRK VSS PULSE(0 {vdd} {tclk+50.25n+tdtrk} 0.5n 0.5n {49.45n-tdtrk} 100n)
-VTRKB TRKB VSS PULSE({vdd} 0 {tclk+50.25n+tdtrk} 0.5n 0.5n {49.45n-tdtrk} 100n)
-VRST ARST VSS PULSE(0 {vdd} {tclk+20n} 0.5n 0.5n 19.5n 100n)
-VRSTB ARSTB VSS PULSE({vdd} 0 {tclk+20n} 0.5n 0.5n 19.5n 100n)
+* With track = 1 the ADC tracks throughout (both switches closed, no reset): a held load for
+* benches that hold the filter's phases.
+.subckt kazeli_tb_adcs OUTP OUTN ADCP ADCN VDDA VSS tclk=0 tdtrk=5n track=0
+VTRK TRK VSS PULSE({vdd*track} {vdd} {tclk+50.25n+tdtrk} 0.5n 0.5n {49.45n-tdtrk} 100n)
+VTRKB TRKB VSS PULSE({vdd*(1-track)} 0 {tclk+50.25n+tdtrk} 0.5n 0.5n {49.45n-tdtrk} 100n)
+VRST ARST VSS PULSE(0 {vdd*(1-track)} {tclk+20n} 0.5n 0.5n 19.5n 100n)
+VRSTB ARSTB VSS PULSE({vdd} {vdd*track} {tclk+20n} 0.5n 0.5n 19.5n 100n)
 * bottom-plate switch: closed from the reset (20 ns) to 1 ns before the track switch opens
-VBTK BTK VSS PULSE(0 {vdd} {tclk+20n} 0.5n 0.5n 78.95n 100n)
+VBTK BTK VSS PULSE({vdd*track} {vdd} {tclk+20n} 0.5n 0.5n 78.95n 100n)
 VREF AREF VSS {vdd/2}
 XADCP OUTP ADCP BOTP TRK TRKB BTK ARST ARSTB AREF VDDA VSS kazeli_tb_adc
 XADCN OUTN ADCN BOTN TRK TRKB BTK ARST ARSTB AREF VDDA VSS kazeli_tb_adc

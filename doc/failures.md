@@ -142,3 +142,38 @@ that showed them; all are schematic runs (no layout exists yet).
   for the OTA (a_035 63.6 against 39.3 dB): hand runs take signoff's start-up file.
 - `let adcp = v(adcp) - v(xtb.botp)` replaces the node's vector: a later `v(adcp)` is the difference.
 - Two `signoff sim` runs of one bench at once are refused unless each has its own `--out`.
+
+## Core layout: the OTA's VSS rail shorted the bottom drain columns
+- Failed: the first LVS of the drawn OTA (`signoff extract` on a configuration of the OTA alone)
+  did not match: a 1.6 um metal-1 VSS rail reached the drain contacts of the bottom device row.
+- Fix: a 1.2 um rail; the OTA then matched and its DRC was clean in Magic and KLayout.
+
+## Core layout: implant spacing and MiM rules in the OTA
+- Failed: KLayout reported psdm.1 (0.375 against 0.38 um) between the input pair rows, and
+  Magic's MiM rules (no via2 under the capacitor, 1.34 um from the plate to unrelated metal 3)
+  blocked the first bias-line routes past the compensation capacitors.
+- Fix: wider gaps between the pair rows; VCP and VBP routed around the capacitors, the CMC gate
+  line through a metal-3 tab beside the plate.
+
+## Core layout: generic poly resistors do not match res_high_po
+- Failed: one version of the OTA drew its 100 kohm DDA resistors as res_generic_po, and the
+  core's LVS failed inside the OTA.
+- Fix: ten 10 um res_high_po_0p35 segments in series a resistor, which LVS merges to L = 100.
+
+## Core bench: a string compared as a vector
+- Failed: `signoff sim signoff/kazeli_biquad.toml core --corner tt --schematic` gave no
+  figure: `if $st = rst` in .control takes rst as a vector name, so every held-state measure
+  ran with undefined times.
+- Fix: numeric loops with the state's name in a string variable (`set state = rst`), and
+  `echo "ov_{$out}_{$state}_pct = ..."` for the figure names.
+
+## Core bench: too few samples after the release
+- Failed: the 1 MHz run of the core's bench ended at 6 us, and measure.py found 59 samples where
+  the window needs 60 (release at 1.0 us, 40 samples skipped, 10 in the window).
+- Fix: the 1 MHz run ends at 6.2 us and the 200 kHz run at 10.4 us.
+
+## measure.py: the first edges have no track
+- Failed: the check that a track-end sample finds the ADC still tracking refused every run,
+  since the first CLK rise comes before the ADC's first track.
+- Fix: edges before the ADC's first track are dropped, and every later one must find the track
+  closed (tests/test_measure.py, test_track_end_refused_after_track_opens).
