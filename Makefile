@@ -1,4 +1,7 @@
-# Kazeli build. Everything generated goes to build/ and is never committed.
+# ==============================================================================================
+# Makefile               build, tests and sign-off of the Kazeli filter
+# ==============================================================================================
+# Everything generated goes to build/ and is never committed.
 #   make netlist   xschem leaf cells -> build/netlist/NAME.spice
 #   make seq       sequencer RTL -> Yosys -> sky130_fd_sc_hd -> build/seq/kazeli_seq.spice
 #   make layout    the biquad core in Magic -> build/gds/kazeli_biquad.gds
@@ -7,6 +10,8 @@
 #   make typical   the whole filter at the typical corner: every whole-filter bench, one run each
 #   make test      the project's own tests (pytest)
 #   make check     the tests and signoff run on every configuration in signoff/ (what CI runs)
+#   make mismatch-hot   30 fixed-seed mismatch samples of the tone bench at ss_hot (outside CI)
+#   make crossings      each block's shortest bench at the four corner crossings (outside CI)
 SHELL   := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -28,7 +33,7 @@ build/netlist/%.spice: cells/%.sch
 
 # Tools that come with the machine image (no package carries them): they are checked, and a
 # missing one stops the build. Debian's and Python's packages are installed.
-TOOLS := ngspice xschem yosys signoff
+TOOLS := ngspice xschem yosys magic signoff
 setup:
 	@for t in $(TOOLS); do command -v $$t >/dev/null || { echo "setup: $$t is missing"; exit 1; }; done
 	@if ! command -v make >/dev/null || ! command -v patch >/dev/null || ! command -v rsync >/dev/null; then \
@@ -68,3 +73,13 @@ layout:
 	@rm -f build/gds/kazeli_biquad.gds
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/kazeli_biquad.tcl </dev/null
 	@test -s build/gds/kazeli_biquad.gds || { echo "layout: build/gds/kazeli_biquad.gds was not written"; exit 1; }
+
+# Longer runs outside CI; their results are recorded in doc/design_review.rst.
+CROSSINGS := ss_hv_cold,ff_lv_hot,ff_rc_high,ss_rc_low
+.PHONY: mismatch-hot crossings
+mismatch-hot: all
+	signoff sim benches/mismatch_hot.toml tone --corner ss_hot --out build/mismatch_hot
+
+crossings: all
+	signoff sim benches/crossings.toml tg_ron ota_ol ota_pm bias_start clkgen_phases settle_p2 \
+	  --corner $(CROSSINGS) --out build/crossings

@@ -8,19 +8,19 @@ Kazeli core: the biquad alone, its loops in three held states and its 1 MHz resp
 * column at the release, from which measure.py counts its 40 samples (the biquad's own poles
 * are at |z| = 0.73).
 *
-* Run 1, held states, 6 us: the real clock generator holds each state with CLK static.
-*   0 to 2 us     reset, every phase open (CLK_EN low, INT_RST high)
-*   2 to 4 us     P1 (INT_RST falls at 2 us, CLK_EN rises at 2.1 us with CLK held high)
-*   4 to 6 us     P2 (CLK held low from 4 us)
-* In each state a differential current step of 5 uA enters V1 and Y at 1 us into the state;
+* Run 1, held states, 3.5 us: the real clock generator holds each state with CLK static.
+*   0 to 1.5 us     reset, every phase open (CLK_EN low, INT_RST high)
+*   1.5 to 2.5 us   P1 (INT_RST falls at 1.5 us, CLK_EN rises at 1.6 us with CLK held high)
+*   2.5 to 3.5 us   P2 (CLK held low from 2.5 us)
+* In each state a differential current step of 5 uA enters V1 and Y at 1, 2 and 3 us;
 * the overshoot of each integrator's output beyond its final step shows its loop's phase
 * margin on the drawn core (about 16% at 50 deg, 9% at 60 deg, under 5% at 70 deg for a
 * second-order loop).
-* Runs 2 and 3, 200 kHz and 1 MHz at 1 Vppd, 10 MHz clock: coherent windows of 50 and 10
-* samples from 40 samples after the release (quantized nominal of the biquad alone: +0.309 dB
-* at 1 MHz relative to 200 kHz).
+* Run 2, 200 kHz, 1 MHz and 3 MHz in one run, each at a third of 1 Vppd, 10 MHz clock: one
+* coherent window of 50 samples from 40 samples after the release (quantized nominal of the
+* biquad alone: +0.309 dB at 1 MHz relative to 200 kHz).
 .include $ROOT/benches/kazeli_tb.spice
-.param run=0 fin=200k amp=0.5 istep=5u
+.param run=0 atone={0.5/3} istep=5u
 
 * ---- supplies, reference, enable ----------------------------------------------------------
 VDDA VDDA 0 {vdd}
@@ -33,21 +33,25 @@ XVCM BIAS_EN VCM VDDA 0 kazeli_vcm
 
 * ---- clock: held states (run = 0) or 10 MHz (run = 1), through 50 ohm ----------------------
 VCKR CKA 0 PULSE(0 {vdd*run} 0 1n 1n 49n 100n)
-VCKH CKS CKA PWL(0 0 1.9u 0 1.901u {vdd*(1-run)} 4u {vdd*(1-run)} 4.001u 0)
+VCKH CKS CKA PWL(0 0 1.4u 0 1.401u {vdd*(1-run)} 2.5u {vdd*(1-run)} 2.501u 0)
 RCK CKS CLK 50
 XCLK CLK CLK_EN P1 P1B P1E P1EB P2 P2B P2E P2EB VDDA 0 kazeli_clkgen
 
 * ---- CLK_EN, INT_RST and READY --------------------------------------------------------------
-* held: CLK_EN at 2.1 us, release at 2 us; clocked: CLK_EN at 0.8008 us, release at 1.0008 us
-VCKE CKES 0 PWL(0 0 {2.1u-1.2992u*run} 0 {2.1001u-1.2992u*run} {vdd})
+* held: CLK_EN at 1.6 us, release at 1.5 us; clocked: CLK_EN at 0.8008 us, release at 1.0008 us
+VCKE CKES 0 PWL(0 0 {1.6u-0.7992u*run} 0 {1.6001u-0.7992u*run} {vdd})
 RCKE CKES CLK_EN 2k
-VRST RSTS 0 PWL(0 {vdd} {2u-0.9992u*run} {vdd} {2.0001u-0.9992u*run} 0)
+VRST RSTS 0 PWL(0 {vdd} {1.5u-0.4992u*run} {vdd} {1.5001u-0.4992u*run} 0)
 RRST RSTS INT_RST 2k
-VRDY READY 0 PWL(0 0 {2u-0.9992u*run} 0 {2.0001u-0.9992u*run} {vdd})
+VRDY READY 0 PWL(0 0 {1.5u-0.4992u*run} 0 {1.5001u-0.4992u*run} {vdd})
 
 * ---- X: sine around VCM through 1 kohm a side (off in the held run) -------------------------
-VXP XPS VCM SIN(0 {amp/2*run} {fin})
-VXN XNS VCM SIN(0 {-amp/2*run} {fin})
+VXP1 XP1 VCM SIN(0 {atone/2*run} 200k)
+VXN1 XN1 VCM SIN(0 {-atone/2*run} 200k)
+VXP2 XP2 XP1 SIN(0 {atone/2*run} 1e6)
+VXN2 XN2 XN1 SIN(0 {-atone/2*run} 1e6)
+VXP3 XPS XP2 SIN(0 {atone/2*run} 3e6)
+VXN3 XNS XN2 SIN(0 {-atone/2*run} 3e6)
 RXP XPS XP 1k
 RXN XNS XN 1k
 
@@ -60,21 +64,21 @@ XBQ XP XN YP YN V1P V1N VCM INT_RST P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN 
 XADC YP YN ADCP ADCN VDDA 0 kazeli_tb_adcs tclk=0 tdtrk=5n track={1-run}
 
 * ---- held-state probes: 5 uA differential steps into V1 and Y ------------------------------
-IV1 V1N V1P PWL(0 0 1u 0 1.001u {istep*(1-run)} 3u {istep*(1-run)} 3.001u 0 5u 0 5.001u {istep*(1-run)})
-IY  YN  YP  PWL(0 0 1u 0 1.001u {istep*(1-run)} 3u {istep*(1-run)} 3.001u 0 5u 0 5.001u {istep*(1-run)})
+IV1 V1N V1P PWL(0 0 1u 0 1.001u {istep*(1-run)} 2u {istep*(1-run)} 2.001u 0 3u 0 3.001u {istep*(1-run)})
+IY  YN  YP  PWL(0 0 1u 0 1.001u {istep*(1-run)} 2u {istep*(1-run)} 2.001u 0 3u 0 3.001u {istep*(1-run)})
 
 .save v(clk) v(ready) v(v1p) v(v1n) v(yp) v(yn) v(adcp) v(adcn) v(xadc.botp) v(xadc.botn) v(xadc.trk) v(xadc.btk)
 .control
 option klu
 
 * ---- run 1: held states --------------------------------------------------------------------
-tran 0.2n 6u
+tran 0.5n 3.5u
 let v1d = v(v1p) - v(v1n)
 let yd = v(yp) - v(yn)
-* each state: the step enters at t0 = 1, 3, 5 us; the level before it is the mean over the
-* 100 ns ahead of it, the final level the mean over 700 to 900 ns after it
+* each state: the step enters at t0 = 1, 2, 3 us; the level before it is the mean over the
+* 100 ns ahead of it, the final level the mean over 300 to 450 ns after it
 foreach st 1 2 3
-  let t0 = 2u*$st - 1u
+  let t0 = 1u*$st
   if $st = 1
     set state = rst
   end
@@ -85,8 +89,8 @@ foreach st 1 2 3
     set state = p2
   end
   let ta = t0 - 100n
-  let tb = t0 + 700n
-  let tc = t0 + 900n
+  let tb = t0 + 300n
+  let tc = t0 + 450n
   foreach sig 1 2
     if $sig = 1
       let w = v1d
@@ -119,24 +123,15 @@ foreach st 1 2 3
 end
 destroy all
 
-* ---- runs 2 and 3: 200 kHz and 1 MHz -------------------------------------------------------
+* ---- run 2: three tones -----------------------------------------------------------------
 set wr_singlescale
 set wr_vecnames
 alterparam run=1
-alterparam fin=200k
 reset
 tran 2n 10.4u
 let adcp = v(adcp) - v(xadc.botp)
 let adcn = v(adcn) - v(xadc.botn)
 let trk = (v(xadc.trk) + v(xadc.btk) - abs(v(xadc.trk) - v(xadc.btk)))/2
-wrdata core_200k.dat v(clk) v(ready) adcp adcn trk
-destroy all
-alterparam fin=1e6
-reset
-tran 2n 6.2u
-let adcp = v(adcp) - v(xadc.botp)
-let adcn = v(adcn) - v(xadc.botn)
-let trk = (v(xadc.trk) + v(xadc.btk) - abs(v(xadc.trk) - v(xadc.btk)))/2
-wrdata core_1m.dat v(clk) v(ready) adcp adcn trk
+wrdata core.dat v(clk) v(ready) adcp adcn trk
 .endc
 .end

@@ -7,7 +7,8 @@
 * - EN: logic step at ten, 1 ns edges, through 50 ohm.
 * - IBIAS: 10 uA from the bench's own node (held at vdd) with 10 Mohm across the source.
 * - INP/INN: each through 1 kohm around vdd/2: a sine of amp volts differential peak at fin
-*   (amp = 0.5 is 1 Vppd) plus a differential DC step vdc applied at tdc.
+*   (amp = 0.5 is 1 Vppd), two more of amp2 at fin2 and amp3 at fin3 (off unless set), plus a
+*   differential DC step vdc applied at tdc.
 * - ADC: 1 pF (kit MIM) per side, bottom-plate sampled, as a receiver's SC ADC front end is:
 *   the top plate tracks the output through a kit-transistor switch in P2 only (it closes
 *   tdtrk after CLK falls, 5 ns in the benches: design review R2, and opens as CLK rises);
@@ -20,7 +21,7 @@
 * CLK crosses half supply at 0.5 ns and 50.5 ns of each 100 ns period after tclk.
 
 .subckt kazeli_tb VDDA VDDD VSS INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN
-+ fin=200k amp=0.5 vdc=0 tdc=10n ten=100n tclk=0 tdtrk=5n
++ fin=200k amp=0.5 fin2=1e6 amp2=0 fin3=3e6 amp3=0 vdc=0 tdc=10n ten=100n tclk=0 tdtrk=5n
 * clock and enable
 VCLK CLKS VSS PULSE(0 {vddd} {tclk} 1n 1n 49n 100n)
 RCLK CLKS CLK 50
@@ -33,8 +34,12 @@ RIB NIB IBIAS 10Meg
 * input
 VIP INPT VSS SIN({vdd/2} {amp/2} {fin})
 VIN INNT VSS SIN({vdd/2} {-amp/2} {fin})
-VIPD INPS INPT PWL(0 0 {tdc} 0 {tdc+1n} {vdc/2})
-VIND INNS INNT PWL(0 0 {tdc} 0 {tdc+1n} {-vdc/2})
+VIP2 INPT2 INPT SIN(0 {amp2/2} {fin2})
+VIN2 INNT2 INNT SIN(0 {-amp2/2} {fin2})
+VIP3 INPT3 INPT2 SIN(0 {amp3/2} {fin3})
+VIN3 INNT3 INNT2 SIN(0 {-amp3/2} {fin3})
+VIPD INPS INPT3 PWL(0 0 {tdc} 0 {tdc+1n} {vdc/2})
+VIND INNS INNT3 PWL(0 0 {tdc} 0 {tdc+1n} {-vdc/2})
 RIP INPS INP 1k
 RIN INNS INN 1k
 XADC OUTP OUTN ADCP ADCN VDDA VSS kazeli_tb_adcs tclk={tclk} tdtrk={tdtrk}
@@ -44,14 +49,15 @@ XADC OUTP OUTN ADCP ADCN VDDA VSS kazeli_tb_adcs tclk={tclk} tdtrk={tdtrk}
 * supply at tclk + 0.5 ns + 100 ns k): track from CLK falling + tdtrk to CLK rising, reset late
 * in CLK high. Its internal nodes (TRK, BTK, BOTP, BOTN) are written by the decks.
 * With track = 1 the ADC tracks throughout (both switches closed, no reset): a held load for
-* benches that hold the filter's phases.
+* benches that hold the filter's phases. Its edges then move 1 s out, past any run's end, so
+* that they put no breakpoints into a held state.
 .subckt kazeli_tb_adcs OUTP OUTN ADCP ADCN VDDA VSS tclk=0 tdtrk=5n track=0
-VTRK TRK VSS PULSE({vdd*track} {vdd} {tclk+50.25n+tdtrk} 0.5n 0.5n {49.45n-tdtrk} 100n)
-VTRKB TRKB VSS PULSE({vdd*(1-track)} 0 {tclk+50.25n+tdtrk} 0.5n 0.5n {49.45n-tdtrk} 100n)
-VRST ARST VSS PULSE(0 {vdd*(1-track)} {tclk+20n} 0.5n 0.5n 19.5n 100n)
-VRSTB ARSTB VSS PULSE({vdd} {vdd*track} {tclk+20n} 0.5n 0.5n 19.5n 100n)
+VTRK TRK VSS PULSE({vdd*track} {vdd} {tclk+50.25n+tdtrk+track} 0.5n 0.5n {49.45n-tdtrk} 100n)
+VTRKB TRKB VSS PULSE({vdd*(1-track)} 0 {tclk+50.25n+tdtrk+track} 0.5n 0.5n {49.45n-tdtrk} 100n)
+VRST ARST VSS PULSE(0 {vdd*(1-track)} {tclk+20n+track} 0.5n 0.5n 19.5n 100n)
+VRSTB ARSTB VSS PULSE({vdd} {vdd*track} {tclk+20n+track} 0.5n 0.5n 19.5n 100n)
 * bottom-plate switch: closed from the reset (20 ns) to 1 ns before the track switch opens
-VBTK BTK VSS PULSE({vdd*track} {vdd} {tclk+20n} 0.5n 0.5n 78.95n 100n)
+VBTK BTK VSS PULSE({vdd*track} {vdd} {tclk+20n+track} 0.5n 0.5n 78.95n 100n)
 VREF AREF VSS {vdd/2}
 XADCP OUTP ADCP BOTP TRK TRKB BTK ARST ARSTB AREF VDDA VSS kazeli_tb_adc
 XADCN OUTN ADCN BOTN TRK TRKB BTK ARST ARSTB AREF VDDA VSS kazeli_tb_adc

@@ -2,7 +2,7 @@
 """Sampled-data figures of the Kazeli filter from the tables its ngspice benches write.
 
     measure.py tone FILE --freq 200e3 --amp 0.5 [--nwin 100] [--skip 40]
-    measure.py response F200 F1M F3M --amp 0.5 [--nwin 100 | --nwin 50 10 10] [--skip 40]
+    measure.py response FILE --amp 0.1667 [--nwin 50] [--skip 40]
     measure.py wakeup FILE [--tol 0.01] [--vdc 0.5]
     common: [--vdd V] [--hold 3e-9] [--track-end 1.5e-9]
 
@@ -38,9 +38,10 @@ tone:     the window is nwin samples from sample r + skip, r the first sample af
                       0..nwin/2; harmonics that fold onto DC or onto m are left out, and a bin
                       reached by several harmonics is counted once
           offset_mv = 1000 * mean of the window
-response: the fundamental of each of two or three runs (200 kHz, 1 MHz[, 3 MHz]) as in tone:
-          resp_1m_db = 20 log10(A_1M / A_200k), rej_3m_db = 20 log10(A_3M / A_200k);
-          gain_200k_db as tone's gain_db.
+response: one run holding three tones of equal input peak amp (200 kHz, 1 MHz, 3 MHz), one
+          window as in tone, coherent for each: with m_f each tone's bin,
+          gain_200k_db = 20 log10(A(m_200k) / amp), resp_1m_db = 20 log10(A(m_1M) / A(m_200k)),
+          rej_3m_db = 20 log10(A(m_3M) / A(m_200k)).
 wakeup:   the samples from the first edge after EN rises; settled value y_s = mean of the last
           10 samples (|y_s| must exceed 1 mV); k = the first sample after which every sample
           lies within tol * |y_s| of y_s, which must come before those last 10:
@@ -261,19 +262,24 @@ def tone(table, freq, amp, nwin=100, skip=MIN_SKIP, vdd=None, hold=3e-9, min_ski
     }
 
 
-def response(tables, amp, nwin=100, skip=MIN_SKIP, vdd=None, hold=3e-9):
-    if len(tables) not in (2, 3):
-        raise MeasureError("response takes two or three runs (200 kHz, 1 MHz[, 3 MHz]), got %d" % len(tables))
-    freqs = (200e3, 1e6, 3e6)[:len(tables)]
-    nwins = list(nwin) if isinstance(nwin, (list, tuple)) else [nwin] * len(tables)
-    if len(nwins) != len(tables):
-        raise MeasureError("response takes one window length or one a run: %d runs, %d lengths" % (
-            len(tables), len(nwins)))
-    g = [tone(tb, f, amp, n, skip, vdd, hold)["gain_db"] for tb, f, n in zip(tables, freqs, nwins)]
-    fig = {"gain_200k_db": g[0], "resp_1m_db": g[1] - g[0]}
-    if len(g) == 3:
-        fig["rej_3m_db"] = g[2] - g[0]
-    return fig
+RESPONSE_TONES = (200e3, 1e6, 3e6)
+
+
+def response(table, amp, nwin=50, skip=MIN_SKIP, vdd=None, hold=3e-9):
+    th = threshold(table, vdd)
+    w, fs = window(table, nwin, skip, th, hold)
+    bins = [coherent_bin(nwin, f, fs) for f in RESPONSE_TONES]
+    if len(set(bins)) != len(bins):
+        raise MeasureError("the tones share a bin in a window of %d samples" % nwin)
+    a = amplitudes(w)
+    ref = a[bins[0]]
+    if ref <= 0:
+        raise MeasureError("%s: no 200 kHz tone" % table["_path"])
+    return {
+        "gain_200k_db": 20 * math.log10(ref / amp),
+        "resp_1m_db": 20 * math.log10(a[bins[1]] / ref),
+        "rej_3m_db": 20 * math.log10(a[bins[2]] / ref),
+    }
 
 
 def wakeup(table, tol=0.01, vdd=None, hold=3e-9, vdc=None):
@@ -328,9 +334,9 @@ def main(argv=None):
     p.add_argument("--nwin", type=int, default=100)
     p.add_argument("--skip", type=int, default=MIN_SKIP)
     p = sub.add_parser("response", parents=[common])
-    p.add_argument("files", nargs="+", metavar="F", help="200 kHz, 1 MHz and optionally 3 MHz runs")
-    p.add_argument("--amp", type=float, required=True)
-    p.add_argument("--nwin", type=int, nargs="+", default=[100], help="one length, or one a run")
+    p.add_argument("file")
+    p.add_argument("--amp", type=float, required=True, help="differential input peak of each tone, V")
+    p.add_argument("--nwin", type=int, default=50)
     p.add_argument("--skip", type=int, default=MIN_SKIP)
     p = sub.add_parser("wakeup", parents=[common])
     p.add_argument("file")
@@ -352,8 +358,9 @@ def main(argv=None):
             if a.track_end is not None:
                 fig["thd_adc_db"] = tone(tb, a.freq, a.amp, a.nwin, a.skip, a.vdd, a.hold)["thd_db"]
         elif a.cmd == "response":
-            nwin = a.nwin[0] if len(a.nwin) == 1 else a.nwin
-            fig = response([read_table(f) for f in a.files], a.amp, nwin, a.skip, a.vdd, at)
+            if a.amp <= 0:
+                raise MeasureError("--amp must be positive")
+            fig = response(read_table(a.file), a.amp, a.nwin, a.skip, a.vdd, at)
         else:
             fig = wakeup(read_table(a.file), a.tol, a.vdd, at, a.vdc)
     except MeasureError as e:

@@ -6,18 +6,18 @@ S {}
 E {}
 T {kazeli_bias: IBIAS (10 uA) into a cascoded NMOS diode; PMOS and cascode gate voltages from copies of it.} -600 -380 0 0 0.25 0.25 {}
 T {BIAS_EN low: VBN, VCN to VSS (IBIAS shunted), VBP, VCP to VDDA.} -600 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=NB1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {reference unit: 10 uA, the OTA NMOS current sources are copies of it} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reference: 10 uA into 3/1, so each 4/1 copy (the bias unit of every OTA source) carries about 13.3 uA; a third above 10 uA units for the settling that the drawn core's wiring costs at ss_hot. The unit copies all keep equal fingers.} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB2 L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=NB1}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {cascode of the reference: MB1 sees the same Vds as the OTA sinks} 440 40 0 0 0.2 0.2 {}
+T {cascode of the reference, MB1's width: MB1 sees the same Vds as the OTA sinks} 440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MB3 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=VBN}

@@ -236,18 +236,54 @@ def test_explicit_vdd_threshold(tmp_path):
 
 # ---------- response ----------
 
+def three_tones(n, gains, amp=0.5 / 3, harmonics=()):
+    """Samples of the response bench's input sum after gains g200k, g1M, g3M."""
+    x = sum(sine(n, f, amp * g, phase=0.3 + 0.4 * i)
+            for i, (f, g) in enumerate(zip((200e3, 1e6, 3e6), gains)))
+    for h, ah in harmonics:
+        x = x + ah * np.sin(2 * np.pi * h * 200e3 * T * np.arange(n) + 0.9)
+    return x
+
+
+G1M, G3M = 10 ** (-2.44 / 20), 10 ** (-30.6 / 20)
+
+
 def test_response(tmp_path):
-    files = []
-    for f, g in ((200e3, 1.0), (1e6, 10 ** (-2.44 / 20)), (3e6, 10 ** (-30.6 / 20))):
-        s = sine(160, f, 0.5 * g, [(3, 1e-5)])
-        files.append(write_table(tmp_path / ("r%g.txt" % f), s, t_ready=READY))
-    rc, fig, err = run("response", *files, "--amp", 0.5)
+    s = three_tones(100, (10 ** (-0.1 / 20), 10 ** (-0.1 / 20) * G1M, 10 ** (-0.1 / 20) * G3M),
+                    harmonics=[(2, 1e-4), (3, 1e-4)])
+    f = write_table(tmp_path / "r.txt", s, t_ready=READY)
+    rc, fig, err = run("response", f, "--amp", 0.5 / 3)
     assert rc == 0, err
+    assert fig["gain_200k_db"] == pytest.approx(-0.1, abs=1e-3)
     assert fig["resp_1m_db"] == pytest.approx(-2.44, abs=1e-3)
     assert fig["rej_3m_db"] == pytest.approx(-30.6, abs=1e-3)
-    # files in the wrong order give other figures (each is checked for coherence at its freq)
-    rc, fig2, err = run("response", files[1], files[0], files[2], "--amp", 0.5)
-    assert rc != 0 or fig2["resp_1m_db"] != pytest.approx(-2.44, abs=0.1)
+    # the reference is the input peak of one tone, not of the sum
+    rc, fig, err = run("response", f, "--amp", 0.5)
+    assert rc == 0 and fig["gain_200k_db"] == pytest.approx(-0.1 - 20 * math.log10(3), abs=1e-3)
+
+
+@pytest.mark.parametrize("g1m", [1.25, 0.8])
+def test_response_each_tone_its_own_bin(tmp_path, g1m):
+    # 1 MHz above and below 200 kHz, and 3 MHz unequal to both: no tone is read for another
+    f = write_table(tmp_path / "r.txt", three_tones(100, (1.0, g1m, 0.5)), t_ready=READY)
+    rc, fig, err = run("response", f, "--amp", 0.5 / 3)
+    assert rc == 0, err
+    assert fig["resp_1m_db"] == pytest.approx(20 * math.log10(g1m), abs=1e-3)
+    assert fig["rej_3m_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+
+
+def test_response_window(tmp_path):
+    # a 50-sample window holds 1, 5 and 15 periods; 10 samples do not hold a 200 kHz period
+    f = write_table(tmp_path / "r.txt", three_tones(100, (1.0, G1M, G3M)), t_ready=READY)
+    rc, fig, err = run("response", f, "--amp", 0.5 / 3, "--nwin", 50)
+    assert rc == 0 and fig["resp_1m_db"] == pytest.approx(-2.44, abs=1e-3), err
+    rc, _, err = run("response", f, "--amp", 0.5 / 3, "--nwin", 10)
+    assert rc != 0 and "not coherent" in err
+    short = write_table(tmp_path / "s.txt", three_tones(80, (1.0, G1M, G3M)), t_ready=READY)
+    rc, _, err = run("response", short, "--amp", 0.5 / 3, "--nwin", 50)
+    assert rc != 0 and "too few samples" in err
+    rc, _, err = run("response", f, "--amp", 0)
+    assert rc != 0
 
 
 # ---------- wakeup ----------
@@ -440,28 +476,6 @@ def test_sampling_instants_on_their_side_of_clk(tmp_path, args):
     f = write_table(tmp_path / "t.txt", sine(160, 200e3, 0.5), t_ready=READY, names=TRACKED)
     rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5, *args)
     assert rc != 0 and fig == {}
-
-
-def test_response_window_per_run(tmp_path):
-    # 200 kHz over 50 samples, 1 MHz and 3 MHz over 10; the records are only 60 samples long
-    # after READY + 40, so a 50-sample window at 1 MHz would not fit
-    files = []
-    for f, g, n in ((200e3, 1.0, 100), (1e6, 10 ** (-2.44 / 20), 60), (3e6, 10 ** (-30.6 / 20), 60)):
-        files.append(write_table(tmp_path / ("r%g.txt" % f), sine(n, f, 0.5 * g), t_ready=READY))
-    rc, fig, err = run("response", *files, "--amp", 0.5, "--nwin", 50, 10, 10)
-    assert rc == 0, err
-    assert fig["resp_1m_db"] == pytest.approx(-2.44, abs=1e-3)
-    assert fig["rej_3m_db"] == pytest.approx(-30.6, abs=1e-3)
-    rc, _, err = run("response", *files, "--amp", 0.5, "--nwin", 50)
-    assert rc != 0 and "too few samples" in err
-    rc, _, err = run("response", *files, "--amp", 0.5, "--nwin", 50, 10)
-    assert rc != 0 and "one a run" in err
-    # the core's bench has no 3 MHz run: two files give the 1 MHz figure alone
-    rc, fig, err = run("response", *files[:2], "--amp", 0.5, "--nwin", 50, 10)
-    assert rc == 0, err
-    assert fig["resp_1m_db"] == pytest.approx(-2.44, abs=1e-3) and "rej_3m_db" not in fig
-    rc, _, err = run("response", files[0], "--amp", 0.5)
-    assert rc != 0 and "two or three" in err
 
 
 @pytest.mark.parametrize("level,vdc,gain", [(0.5, 0.5, 1.0), (-0.5, 0.5, -1.0), (0.25, -0.5, -0.5)])

@@ -177,3 +177,14 @@ that showed them; all are schematic runs (no layout exists yet).
   since the first CLK rise comes before the ADC's first track.
 - Fix: edges before the ADC's first track are dropped, and every later one must find the track
   closed (tests/test_measure.py, test_track_end_refused_after_track_opens).
+
+## Extracted core: THD at ss_hot above its limit
+- Failed: `signoff sim signoff/kazeli.toml tone --corner ss_hot --samples 0` with the extracted
+  core read thd_db -58.86 dBc (limit -60), where the schematic core had read -63.44. The same
+  extraction with its capacitors removed (its devices alone, fingers and junction areas as
+  drawn) read -63.72, so the wiring capacitance is the cause: about 360 fF on each virtual
+  ground, 30 to 40 fF of it between the two integrators' virtual grounds, and 9.6 fF across
+  each unit. It slows every loop's settling at the corner with the least gm.
+- Fix: the bias reference diode narrowed from 4 to 3 um, which raises every OTA current by a
+  third: -62.71 dBc at ss_hot on the extracted core. The virtual-ground coupling stays in the
+  layout (doc/design_review.rst, C1).
