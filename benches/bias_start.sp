@@ -1,4 +1,7 @@
 kazeli_bias start-up out of power-down, loaded by three kazeli_ota
+* ==============================================================================================
+* bias_start.sp          bias start-up out of power-down, three OTAs loading
+* ==============================================================================================
 * IBIAS is 10 uA from the bench's own node with 10 Mohm across it. BIAS_EN is a 0/VDDA pulse with
 * 1 ns edges through 50 ohm: low (power-down) to 1 us, high from 1 us to 3 us. Three OTAs load the
 * four bias lines, as in the macro, each OTA with 3.6 pF of MIM on each output and its inputs at

@@ -1,4 +1,7 @@
 kazeli_clkgen phases, gaps, edges and current at 10 MHz with switch loads
+* ==============================================================================================
+* clkgen_phases.sp       clock generator phases, gaps, edges and current
+* ==============================================================================================
 * CLK: 10 MHz square, 1 ns edges, through 50 ohm. CLK_EN (a flip-flop on the same supply,
 * modelled as a 0.1 ns edge through 2 kohm) rises 0.3 ns after CLK crosses mid-supply at 210.5 ns,
 * falls at 810.8 ns (any time: it is cleared asynchronously); CLK stops low after 860 ns.

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ==============================================================================================
+# measure.py             sampled-data figures from the benches' tables
+# ==============================================================================================
 """Sampled-data figures of the Kazeli filter from the tables its ngspice benches write.
 
     measure.py tone FILE --freq 200e3 --amp 0.5 [--nwin 100] [--skip 40]

@@ -1,4 +1,7 @@
 kazeli_ota open loop: DC gain, gain against output swing, gm, unity-gain frequency, supply current
+* ==============================================================================================
+* ota_ol.sp              OTA open-loop gain against output swing
+* ==============================================================================================
 * The OTA is biased by kazeli_bias from the bench's 10 uA. Its inputs sit at VCM = VDDA/2 plus
 * the differential voltage a slow servo sets so that V(VOUTP)-V(VOUTN) equals the target vod:
 * the servo (gain 1000 behind a 1 Mohm / 1 F low-pass, corner 0.16 uHz) closes the loop at DC

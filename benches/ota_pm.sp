@@ -1,4 +1,7 @@
 kazeli_ota loop stability in the three held states of its section
+* ==============================================================================================
+* ota_pm.sp              OTA phase margins in three load states
+* ==============================================================================================
 * Three OTAs on one kazeli_bias (as in the macro), each in one load state, each with its network
 * of kit MIM capacitors. Differential loop: a probe in series with each output (OTA side oxp/oxn,
 * network side oyp/oyn) breaks every loop that passes through the outputs; Middlebrook's double

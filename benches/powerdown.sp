@@ -1,4 +1,7 @@
 Kazeli powerdown: VDDA current with EN low, CLK static, input at common mode
+* ==============================================================================================
+* powerdown.sp           analog supply current in power-down
+* ==============================================================================================
 * The mean is taken from a transient (a failed operating point can leave latches
 * metastable), over the last 2 us of 4 us. VDDD and the bench's IBIAS source are not counted.
 .include $ROOT/spice/kazeli_top.spice

@@ -1,4 +1,7 @@
 Kazeli sequencer: wake-up and power-down on kit transistor cells (kazeli_seq)
+* ==============================================================================================
+* seq_tran.sp            sequencer wake-up and power-down on kit cells
+* ==============================================================================================
 * CLK 10 MHz with 1 ns edges and EN (rises 0.25 us, falls 1.25 us) each through 50 ohm;
 * every output loaded with 20 fF (the wiring and input of the block it enables).
 * Figures: delays from EN rising to BIAS_EN, CLK_EN, INT_RST falling, READY rising; READY's

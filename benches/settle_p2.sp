@@ -1,4 +1,7 @@
 Kazeli P2 settling: first-order section and biquad integrator 2, residual at 45 ns (review R5)
+* ==============================================================================================
+* settle_p2.sp           P2 settling of the first section and integrator 2
+* ==============================================================================================
 * The filter's analog chain as kazeli_top wires it (kazeli_sec1 and kazeli_biquad, each with its
 * own OTAs), on the real kazeli_clkgen, kazeli_bias and kazeli_vcm (VCM is the macro's own
 * kazeli_vcm, not a source), with kazeli_top's wire loads on the phase, bias, VCM and X lines and
@@ -100,13 +103,13 @@ XADCP YP ADCP BOTP TRK TRKB BTK ARST ARSTB AREF VDDA 0 kazeli_tb_adc
 XADCN YN ADCN BOTN TRK TRKB BTK ARST ARSTB AREF VDDA 0 kazeli_tb_adc
 
 .control
-save vdda clk p2 p2e xp xn yp yn xbq.v1p xbq.v1n
+save vdda clk p2 p2e xp xn yp yn v1p v1n
 tran 0.05n 1770n 0 0.1n
 meas tran vsup find v(vdda) at=1n
 let vh = vsup/2
 let vxd = v(xp) - v(xn)
 let vyd = v(yp) - v(yn)
-let v1d = v(xbq.v1p) - v(xbq.v1n)
+let v1d = v(v1p) - v(v1n)
 * the real P2 window at 10 MHz (sample -1, before the step): P2 rising to P2E falling
 meas tran w2r when v(p2)=vh rise=1 td=650n
 meas tran w2f when v(p2e)=vh fall=1 td=650n

@@ -1,4 +1,7 @@
 Kazeli stability: each OTA's differential and common-mode loop in three held states
+* ==============================================================================================
+* stability.sp           loop phase margins of every OTA, three held states
+* ==============================================================================================
 * The filter's analog chain (kazeli_sec1_sc and kazeli_biquad_sc with their three OTAs, the
 * real bias and VCM) with the phase lines held at DC in each state: P1, P2, and reset with
 * every phase switch open (design review R7). The ADC's 1 pF tracks Y in P2.

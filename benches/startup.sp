@@ -1,4 +1,7 @@
 Kazeli startup: bias start-up from EN rising out of power-down, clock held
+* ==============================================================================================
+* startup.sp             bias start-up of the whole filter from EN
+* ==============================================================================================
 * The whole macro out of power-down: EN rises at 200 ns with CLK held low, so the sequencer
 * raises BIAS_EN at once but never CLK_EN; every phase switch stays open and INT_RST high
 * shorts each integrating capacitor: each OTA is a follower at VCM (design review R7's reset

@@ -1,4 +1,7 @@
 Kazeli supply: mean VDDA current while enabled, clock generator included, 200 kHz 1 Vppd tone
+* ==============================================================================================
+* supply.sp              analog supply current while enabled
+* ==============================================================================================
 * EN at 100 ns; READY about 0.7 us later; the mean is taken over 50 clock cycles (5 us) from
 * 2 us, after the wake-up (design review R9: longer averages are a make target). VDDD (the
 * sequencer) and the bench's IBIAS source are not counted.

@@ -1,4 +1,7 @@
 kazeli_tg on-resistance over the signal range and gate charge per clock line
+* ==============================================================================================
+* tg_ron.sp              switch on-resistance and gate charge
+* ==============================================================================================
 * Ron: both ends at the common voltage vc, 10 mV across the gate, vc swept 0.3 to 1.5 V with
 * the gate fully on (P at VDDA, PB at VSS). ronc_ns is the worst Ron times 1.82 pF (8 units of
 * 227 fF, cap high). Gate load: each clock line is swung rail to rail through 50 ohm with 0.2 ns

@@ -1,4 +1,7 @@
 Kazeli tone: gain, THD and offset at 200 kHz, 1 Vppd, whole filter on transistors
+* ==============================================================================================
+* tone.sp                gain and THD at 200 kHz, 1 Vppd
+* ==============================================================================================
 * EN rises at 100 ns with the clock running; READY about 0.7 us later. The window is one
 * coherent period of 200 kHz, 50 samples, from 40 samples after READY (design review R8): the
 * run ends at 10.2 us. benches/measure.py takes the filter's figures from the voltage across

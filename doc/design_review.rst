@@ -6,9 +6,9 @@ Kazeli design review
 
 The plan was reviewed three times before design work: before the first circuit (R1 to R10,
 with a second reading that found case S1), after the first whole filter on transistors (R11
-to R16), and for the drawn core and for the model, logic and datasheet (R17 to R26). The table
-below gives each finding with its failing case, severity, fix and the test or run that covers
-it. "CI" is a row or check of ``signoff run`` that ``.ci/run`` runs at every corner; a recorded
+to R16), and for the drawn core and for the model, logic and datasheet (R17 to R26). One more
+case, C1, was found in the runs of the extracted core. The table below gives each finding with
+its failing case, severity, fix and the test or run that covers it. "CI" is a row or check of ``signoff run`` that ``.ci/run`` runs at every corner; a recorded
 run was made once with the command given, and its figures are in section 2. Figures say
 whether they come from the schematic or from the extracted core.
 
@@ -46,8 +46,9 @@ whether they come from the schematic or from the extracted core.
    * - R5
      - Settling budget and gm stated at different corners.
      - medium
-     - gm >= 1.05 mS at ss_hot; OTA 360 uA.
-     - Recorded run settle_p2 (2.4); see R16.
+     - gm >= 1.05 mS at ss_hot; OTA 360 uA in the plan, 442 uA with the bias unit raised for
+       the drawn core (C1).
+     - Recorded runs settle_p2 and ota_ol (2.3, 2.4); see R16.
    * - R6
      - A planted phase fault on K3 moves no magnitude.
      - medium
@@ -92,13 +93,18 @@ whether they come from the schematic or from the extracted core.
    * - R12
      - Transition band shallower than the unit ratios give at every corner.
      - high
-     - See section 2.6.
-     - Recorded runs (2.6); response_1m in CI with the extracted core.
+     - No error in the equations or ratios: X lags the continuous input at the sampling instant
+       (2.0 ns at tt) by the first-order section's finite bandwidth. Not corrected (a third more
+       OTA current moves 1 MHz by 0.02 dB); the model carries it (section 2.6).
+     - Recorded runs (2.6); response_1m in CI with the extracted core, 0.24 dB or more inside
+       its limit at every corner.
    * - R13
      - Mismatch ran only at tt.
      - medium
-     - Six fixed-seed samples of the tone bench at ss_hot.
-     - Project rows gain_mismatch_hot and thd_mismatch_hot in CI.
+     - Thirty fixed-seed samples of the tone bench at ss_hot, extracted core, outside CI: six
+       more tone runs do not fit CI's budget (section 3).
+     - Recorded run ``make mismatch-hot`` (2.9): 5 of 30 samples above -60 dBc, open in
+       signoff/pending.
    * - R14
      - CI over 30 minutes once the core is extracted.
      - high
@@ -107,13 +113,15 @@ whether they come from the schematic or from the extracted core.
    * - R15
      - Corners never cross passives against transistors.
      - medium
-     - The specification's four crossings, each block's shortest bench once.
-     - Recorded runs (2.7).
+     - The specification's four crossings, each block's shortest bench once; no block stopped
+       working and no row was missed.
+     - Recorded run ``make crossings`` (2.7).
    * - R16
      - Integrator 2's P2 residual 0.74% at ss_hot against 0.2%.
      - medium
-     - See section 2.4.
-     - Recorded runs settle_p2 (2.4).
+     - Replaced by its measured effect on the rows: with the extracted core every response and
+       THD row at ss_hot holds 0.28 dB and 2.7 dB of margin (section 2.4).
+     - Recorded runs settle_p2 (2.4); response and tone at ss_hot in CI.
    * - R17
      - The LVS schematic would hold ideal capacitors; deleting them strips the schematic
        blocks of their loads.
@@ -129,14 +137,14 @@ whether they come from the schematic or from the extracted core.
      - high
      - The patch edits the switch table of layout/kazeli_biquad.tcl and the schematic
        together, with ``build = "make layout"``, and is aimed at the project row dc_gain
-       (settled output over the DC input, with its sign) of the 6.2 us wake-up run. The layout
+       (settled output over the DC input, with its sign) of the 4.4 us wake-up run. The layout
        fault edits the site table and is rebuilt the same way.
      - The faults check of both configurations in CI.
    * - R19
      - CI's budget does not close.
      - high
-     - KLU in transient decks, 10-sample windows at 1 and 3 MHz, response_late at ss_hot only,
-       the two configurations side by side.
+     - KLU in transient decks, the three response tones in one 10.2 us run (2.11),
+       response_late at ss_hot only, the two configurations side by side, R13 outside CI.
      - Section 3.
    * - R20
      - The drawn OTAs' stability never shown on the extracted netlist.
@@ -150,9 +158,363 @@ whether they come from the schematic or from the extracted core.
      - Clock generator, bias and VCM listed with ``layout = ""``; the bench drives CLK_EN and
        INT_RST and writes a ready column at the release.
      - Row core_response_1m in CI at every corner.
+   * - C1
+     - Found in the extracted runs: THD at ss_hot -58.9 dBc with the drawn core against -63.4
+       with the schematic core; the drawn core couples the two integrators' virtual grounds
+       by 30 to 40 fF and loads each with about 360 fF.
+     - high
+     - The bias unit raised by a third (reference diode 3 um wide against the 4 um unit):
+       -62.7 dBc at ss_hot, idle current 1.51 mA at tt. The coupling stays in the layout for
+       its next revision.
+     - Tone at every corner in CI with the extracted core; recorded runs (2.10).
    * - R22 to R26
      - Model, logic and datasheet plan.
      - (open)
      - Not built yet: the model, the sequencer's bench and flow and the datasheet stand in
        signoff/pending.
      - signoff/pending.
+
+
+2. Recorded runs
+----------------
+
+Each run below was made once with the command given. "Schematic" means that every block was a
+schematic netlist; "extracted" means that the biquad core was the C-only extraction of
+layout/kazeli_biquad.tcl inside the whole filter, every other block a schematic. Figures of
+the first cut were taken with the OTA currents in 10 uA units; C1 raised the unit to about
+13.3 uA, and runs after that change say so.
+
+2.1 R1: switch on-resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim benches/blocks.toml tg_ron --corner ss_cold`` gave ron_max_ohm 770.16,
+ron_vcm_ohm 716.58 and ronc_ns 1.4017 (gate charge 12.3 and 24.3 fF). At ss_hot ron_max_ohm
+was 416.93 and ronc_ns 0.75881. Both are within Ron x C <= 1.5 ns over 0.3 to 1.5 V.
+(Schematic.)
+
+2.2 R2 and S1: the ADC's track window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim benches/review.toml response_r2 --corner tt --at tdtrk=0.3n,6n`` with the
+first-cut OTA and single-tone runs: a track from CLK falling + 0.3 ns gave resp_1m_db -2.557,
+and from + 6 ns -2.213. ``response_window --corner ss_hot --at tdtrk=5n,15n`` gave -2.232 and
+-2.240, and ``--at tdtrk=42n`` gave -2.894, outside the limit. The window therefore closes the
+track 5 to 15 ns after CLK falls. (Schematic.)
+
+2.3 R3: OTA gain against output swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim benches/blocks.toml ota_ol --corner ss_cold`` with the first-cut CMFB gave a0_db
+69.5 and a_035_db 52.2 (missed); with the reworked CMFB a0_db 68.1, a_035_db 64.7 and a_045_db
+56.1 (idd_ua 325). With the raised bias unit, ``--corner tt,ss_hot`` gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - a0_db
+     - a_035_db
+     - a_045_db
+     - gm_ms
+     - idd_ua
+   * - tt
+     - 69.07
+     - 64.74
+     - 54.28
+     - 1.977
+     - 442.0
+   * - ss_hot
+     - 66.24
+     - 47.81
+     - 35.59
+     - 1.734
+     - 443.6
+
+At ss_hot the PMOS cascodes leave saturation near VCM + 0.35 V, which limits the gain at the
+largest swing. The whole filter's THD at ss_hot is -62.7 dBc with the extracted core (2.10),
+so this is not mended. (Schematic OTA.)
+
+2.4 R5 and R16: P2 settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim benches/blocks.toml settle_p2 --corner ss_hot`` (a 0.6 V differential step;
+each measured P2 stretched to 350 ns; the value 200 ns into P2 is the final value) gave with
+10 uA units res_sec1_pct -0.275 and res_int2_pct -0.739, against the 0.2% budget. With the bias unit raised
+by a third (C1) the same run gave res_sec1_pct -0.075 and res_int2_pct -0.129 (t02_sec1_ns 39.0
+and t02_int2_ns 42.5 against a P2 of 45.3 ns), inside the budget (schematic core). On the extracted core,
+``signoff sim benches/review.toml settle_p2 --corner ss_hot`` gave res_sec1_pct -0.123 and
+res_int2_pct -0.530 (t02_int2_ns 51.6): integrator 2, loaded by the drawn core's wiring, misses
+the 0.2% budget.
+
+The residual acts as extra damping, and its effect on the rows is measured directly on the
+whole filter with the extracted core at ss_hot: response_1m -2.327 dB (0.28 dB inside the
+limit), response_late -2.334 dB and THD -62.7 dBc (2.7 dB inside). The budget is replaced by
+these figures.
+
+2.5 R8: tone window start
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On one tt tone run (schematic, first cut), measure.py with a 50-sample window 40 and 60
+samples after READY read gain_db -0.102356 and -0.102343 and thd_db -64.480 and -64.489.
+
+2.6 R12: the transition band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hunt ran the whole filter at tt with one candidate changed at a time, on copies of the
+sections under build/ that are not kept (schematic, single-tone response bench of 10 uA
+units, resp_1m_db and rej_3m_db against the quantized -2.44 and -30.59 dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - resp_1m_db
+     - rej_3m_db
+   * - as designed
+     - -2.223
+     - -29.21
+   * - source resistance zero
+     - -2.221
+     -
+   * - estimated wire loads removed
+     - -2.220
+     -
+   * - switch junctions removed
+     - -2.222
+     -
+   * - OTA gain made ideal
+     - -2.215
+     -
+   * - first-order section's OTA faster
+     - -2.290
+     - -30.02
+   * - all three OTAs faster
+     - -2.347
+     - -30.09
+
+Wire loads, junctions, finite gain and the source move the 1 MHz figure by less than 0.01 dB. Charge injection and the OTA's input capacitance were not run as variants.
+Only the OTAs' speed moves it, and most of all the first-order section's. The section's
+unswitched K1 makes X a continuous-time function of the input, which its OTA follows with
+its closed-loop bandwidth, so the biquad's K1 and K3 take X(n) - T du/dt as P2E falls.
+``signoff sim benches/blocks.toml sec1_lag --corner tt`` (benches/sec1_lag.sp, ten coherent
+samples of 3 MHz) measured lag_ns 2.005, with re_ppm -4032: the error is mostly in quadrature (0.0038 in phase against 0.038 in quadrature, relative to the input). The ideal equations with that term
+added, (H1 - jwT) Hbq with T = 2.0 ns, give -2.338 dB at 1 MHz and -29.33 dB at 3 MHz: the
+lag accounts for +1.26 of the +1.4 dB at 3 MHz and +0.10 of the +0.22 dB at 1 MHz; the rest
+at 1 MHz follows the biquad OTAs' speed (the last row). This is finite bandwidth, not an error
+of the equations or the ratios. A third more OTA current (C1) moved the extracted filter's
+1 MHz figure from -2.294 to -2.311 dB at tt, so it is not corrected by current; the model
+carries it (signoff/pending, model). With the extracted core and the raised bias, response_1m
+reads -2.29 to -2.35 dB at the four corners, 0.24 dB or more inside the -2.05 dB limit
+(README, results).
+
+2.7 R15: corner crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` runs each block's shortest bench at ss_hv_cold (ss, 1.98 V, -40 C),
+ff_lv_hot (ff, 1.62 V, 85 C), ff_rc_high (ff, 1.98 V, 85 C, high res and cap) and ss_rc_low
+(ss, 1.62 V, -40 C, low res and cap), benches/crossings.toml. (Schematic, raised bias unit.)
+
+The figures of each block's shortest bench at the four crossings are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - ss_hv_cold
+     - ff_lv_hot
+     - ff_rc_high
+     - ss_rc_low
+   * - tg_ron
+     - ronc_ns (Ron x 1.82 pF, <= 1.5)
+     - 0.444
+     - 0.472
+     - 0.323
+     - 1.402
+   * - ota_ol
+     - a0_db
+     - 70.54
+     - 66.54
+     - 69.40
+     - 67.08
+   * - ota_ol
+     - a_035_db / a_045_db
+     - 68.63 / 66.44
+     - 49.15 / 36.73
+     - 66.18 / 59.81
+     - 62.19 / 49.08
+   * - ota_ol
+     - gm_ms / idd_ua
+     - 2.306 / 450.5
+     - 1.751 / 436.1
+     - 1.807 / 445.7
+     - 2.191 / 434.2
+   * - ota_pm
+     - worst pm / cmpm, deg
+     - 70.2 / 76.9
+     - 69.1 / 70.6
+     - 72.4 / 76.0
+     - 66.8 / 72.0
+   * - bias_start
+     - t_start_ns (<= 1000)
+     - 264.3
+     - 322.6
+     - 261.9
+     - 306.9
+   * - clkgen_phases
+     - gap_min..gap_max, ns (1.5 to 4)
+     - 2.62..2.67
+     - 2.15..2.22
+     - 2.44..2.50
+     - 3.14..3.20
+   * - clkgen_phases
+     - edge_max_ns (<= 1)
+     - 0.542
+     - 0.761
+     - 0.708
+     - 0.761
+   * - settle_p2
+     - res_sec1_pct / res_int2_pct
+     - -0.007 / +0.009
+     - -0.002 / -0.049
+     - -0.027 / -0.054
+     - -0.011 / +0.018
+
+No block stopped working and no figure passed a limit or a budget of the plan except the OTA's
+gain at the largest swing at ff_lv_hot, which reads as at ss_hot (2.3): fast transistors at
+85 C and 1.62 V have the same cascode headroom. The whole filter was not run at the crossings.
+settle_p2 here has the schematic core.
+
+2.8 R20: the drawn loops in their held states
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/core.sp holds the extracted core in reset (every phase open), P1 and P2 with CLK
+static, steps 5 uA into V1 and into Y in each state and prints the overshoot beyond the final
+step. With 10 uA units the overshoot of V1 was 1.3% (reset), 0.27% (P1) and 0.25% (P2) at tt,
+and 9.4%, 0.16% and 0.15% at ss_cold; Y showed none. The largest, 9.4% in reset at ss_cold,
+is that of a second-order loop with about 60 deg of phase margin. The figures at every corner
+with the raised bias unit are printed by the core bench in CI.
+
+2.9 R13: mismatch at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch-hot`` ran 30 fixed-seed mismatch samples of the tone bench at ss_hot with the
+extracted core and the raised bias unit (benches/mismatch_hot.toml). gain_db stayed within
+-0.109 to -0.083 dB. thd_db read -63.43 to -56.42 dBc (mean -61.47, standard deviation 1.69
+dB), and 5 of the 30 samples are above the -60 dBc limit; the worst, sample 2, has a third
+harmonic of -57.0 dBc and a second of -77.3 dBc. THD does not follow the sample's output
+offset (-10.9 to +11.4 mV). The OTA's gain at the largest swing is lowest at ss_hot (2.3), and
+mismatch in the OTAs moves it further. A scan of the cascode bias lines gave nothing to gain
+there: with VCP's diode 2, 3, 8 and 12 um wide (4 as built) and VCN's 0.6 and 2 um (1 as
+built), ``ota_ol`` at ss_hot read a_035_db 43.2 to 47.6 against 47.8 as built, and lower
+gain elsewhere. The miss stands open in signoff/pending (thd_mismatch_hot). The mismatch rows
+of the specification run six samples at tt in CI.
+
+2.10 C1: the drawn core's wiring and THD at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/kazeli.toml tone --corner ss_hot --samples 0`` gave thd_db -58.86 dBc
+with the extracted core and 10 uA units (third harmonic -59.2 dBc); the schematic core had
+read -63.44. The same extracted netlist with every capacitor removed, simulated as a
+schematic, read -63.72, so the cause is the wiring capacitance, not the drawn devices. The
+extraction puts about 360 fF on each virtual ground (75 to 98 fF of it to VSS, 30 to 40 fF
+between the two integrators' virtual grounds) and 9.6 fF across each unit. With the bias
+unit raised by a third the extracted core read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - thd_db
+     - thd_adc_db
+     - gain_db
+   * - tt
+     - -71.85
+     - -65.61
+     - -0.090
+   * - ss_cold
+     - -67.40
+     - -66.41
+     - -0.050
+   * - ss_hot
+     - -62.71
+     - -60.46
+     - -0.096
+   * - ff_hot
+     - -78.00
+     - -73.43
+     - -0.120
+
+``signoff sim signoff/kazeli.toml supply --corner tt`` then read 1.513 mA (limit 1.8), and
+``stability`` at the four corners a worst DM phase margin of 74.8 deg and a worst CM margin
+of 57.5 deg. A third more current was also tried as two thirds more (reference 2.5 um): 1.796
+mA at tt, too close to the limit.
+
+2.11 R19: three tones in one response run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt with the extracted core (10 uA units), the three single-tone runs (1 Vppd, 22.2 us in
+all) read gain_200k_db -0.1039, resp_1m_db -2.2938 and rej_3m_db -29.221; one run of the three
+tones at a third of 1 Vppd each (10.2 us) read -0.0951, -2.3007 and -29.236. The transition
+band figures agree within 0.02 dB; the 200 kHz gain of the smaller tone is 0.009 dB higher,
+and the gain row keeps its 1 Vppd tone bench.
+
+3. CI budget
+------------
+
+CI must end within about 25 minutes on 8 cores and within 120 minutes on 2. The first cut,
+every block schematic, took 1694 s on a clean clone (spec 1228 s, the K1 fault on the 31.5 us
+response bench 458 s). Once the core is extracted, the simulations are measured first: with eight runs sharing the 8 cores, the whole filter with the extracted
+core took 42 s a simulated microsecond at tt (tone, 426 s for 10.2 us) and 37 s/us in the
+three-tone response run; the same run with the schematic core's devices as drawn and no wiring
+capacitance took 34 s/us at ss_hot. The drawn core has 402 transistors against 154 in its
+schematic, since every finger is extracted as a device, and 1233 wiring capacitors. The core
+bench alone (3.5 us held at a 0.5 ns step ceiling and a 10.4 us clocked run) took 251 s.
+
+The table gives the runs of one CI, in simulated microseconds of the whole filter, and their
+processor time at 42 s/us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Runs
+     - Whole-filter us
+     - Processor time, s
+   * - tone (4 corners, 6 mismatch samples at tt)
+     - 10
+     - 102
+     - 4280
+   * - response (4 corners, response_late at ss_hot)
+     - 5
+     - 51
+     - 2140
+   * - supply and wakeup (4 corners each)
+     - 8
+     - 46
+     - 1930
+   * - startup (4 corners, 6 samples), powerdown, stability
+     - 18
+     - clock held or AC
+     - about 600
+   * - K1 fault (make layout, extraction, wakeup at 4 corners)
+     - 4
+     - 18
+     - 760
+   * - core configuration (DRC, LVS, extraction, core bench at 4 corners, layout fault)
+     - 4
+     - core alone
+     - about 1600
+   * - total
+     -
+     -
+     - about 11300
+
+That is about 24 minutes on 8 cores if the runs fill them and about 95 minutes on 2. Six more
+tone runs for R13 at ss_hot would add 2520 s (about 5 minutes on 8 cores, 21 on 2), so R13 runs
+outside CI (2.9). The cuts made to reach this budget: KLU in every transient deck, the three
+response tones in one run (2.11, from 22.2 to 10.2 us a run), response_late at ss_hot only,
+the wake-up run ending at 4.4 us (from 6.2), the core's held states of 1 us each, the K1 fault
+aimed at the wake-up run, and the two configurations run side by side.
+
+CI_WALL

@@ -1,3 +1,6 @@
+# ==============================================================================================
+# test_measure.py        tests of benches/measure.py
+# ==============================================================================================
 """Tests of benches/measure.py on synthetic ngspice wrdata tables.
 
 Each table is built like the bench's: CLK with 1 ns edges (rising crossing exactly at

@@ -7,9 +7,10 @@ receiver's ADC (1 pF sampling capacitor per output). Its capacitors are whole mu
 200 fF unit (cap_mim_m3_1), 0.125 of the integrating capacitor; the unit-capacitor ratios set
 the nominal response at 1 MHz to -2.44 dB relative to 200 kHz.
 
-This is the first cut: every block is on transistors and the whole filter works at the typical
-corner; the corners are run and what is not met yet is listed in `signoff/pending`. No block is
-drawn yet; every figure below is from the schematic netlists.
+Every block is on transistors. The biquad core (two OTAs, its switches and its unit-capacitor
+array) is drawn in Magic, clean in DRC and LVS, and every whole-filter row is simulated with its
+C-only extraction; the other blocks are schematic netlists. What is not met or not built yet is
+listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -30,11 +31,11 @@ drawn yet; every figure below is from the schematic netlists.
 |---|---|---|
 | kazeli_top | spice/kazeli_top.spice | the macro: ports VDDA VDDD VSS INP INN OUTP OUTN VCM CLK EN IBIAS READY |
 | kazeli_sec1 | spice/kazeli_sec1.spice | first-order bilinear section, K = 0.5, -1, 1 (4, 8, 8 units) |
-| kazeli_biquad | spice/kazeli_biquad.spice | Fleischer-Laker biquad, K1..K6 = 6, 0, 1, 6, 6, 7 units |
-| unit arrays | spice/kazeli_caps.spice | one cap_mim_m3_1 instance a unit, with its bottom-plate wire load |
+| kazeli_biquad | spice/kazeli_biquad.spice, layout/kazeli_biquad.tcl | Fleischer-Laker biquad, K1..K6 = 6, 0, 1, 6, 6, 7 units; device-only LVS schematic and its drawing |
+| unit arrays | spice/kazeli_caps.spice, spice/kazeli_sec1.spice | one cap_mim_m3_1 instance a unit; the first-order section's own units carry a 4 fF bottom-plate wire load |
 | kazeli_ota | cells/kazeli_ota.sch | folded cascode, lvt input pair, DDA common-mode feedback |
 | kazeli_tg | cells/kazeli_tg.sch | lvt transmission gate, every switch |
-| kazeli_bias | cells/kazeli_bias.sch | cascoded mirrors from the 10 uA IBIAS, power-down |
+| kazeli_bias | cells/kazeli_bias.sch | cascoded mirrors from the 10 uA IBIAS (bias unit about 13.3 uA), power-down |
 | kazeli_vcm | cells/kazeli_vcm.sch | VDDA/2 divider with decoupling, off in power-down |
 | kazeli_clkgen | cells/kazeli_clkgen.sch | two-phase non-overlapping clock with early phases; all phases low when disabled |
 | kazeli_seq | rtl/kazeli_seq.sv | wake-up sequencer, synthesised to sky130_fd_sc_hd (rtl/synth.tcl, rtl/seq2spice.py) and simulated as the kit's transistor cells on VDDD |
@@ -48,41 +49,16 @@ drawn yet; every figure below is from the schematic netlists.
   end leaves integrator 2 about 30 ns, over 5 time constants at ss_hot, to recover from the
   1 pF kick; the response is run at both ends (rows response_1m and response_late). A track
   closing 42 ns after CLK falls gives -2.89 dB at 1 MHz at ss_hot (outside -2.85 dB), see
-  docs/review.md.
+  doc/design_review.rst (2.2).
 - EN high wakes the macro; READY rises about 0.6 us later, after the integrators' reset.
   IBIAS sinks 10 uA.
 
-## Results
-
-Schematic figures (no layout yet) from `.ci/run` on a clean clone of this tree on 2026-12-24
-(`signoff run signoff/kazeli.toml`, verdict SIGNOFF OPEN: all that fails is in signoff/pending;
-its spec/values.csv). Mismatch rows: six fixed-seed samples at tt.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
-|---|---|---|---|---|---|---|
-| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.102 | -0.056 | -0.111 | -0.139 | tone |
-| THD, same run | <= -60 dBc | -64.5 | -63.0 | -60.6 | -75.9 | tone |
-| Gain / THD, mismatch (worst sample) | as above | -0.110 / -64.5 | | | | tone |
-| Response at 1 MHz re 200 kHz (track at CLK fall + 5 ns) | -2.45 +/- 0.4 dB | -2.223 | -2.287 | -2.247 | -2.181 | response |
-| Same, track at + 15 ns (project row response_late) | -2.45 +/- 0.4 dB | -2.225 | -2.293 | -2.255 | -2.183 | response |
-| Main function: 3 MHz re 200 kHz | <= -26 dB | -29.21 | -29.00 | -28.90 | -29.23 | response |
-| Analog supply, enabled | <= 1.8 mA (tt) | 1.126 | | | | supply |
-| Analog supply, power-down | <= 2 uA | 0.0011 | 0.0003 | 0.0028 | 0.108 | powerdown |
-| Wake-up to 1%, DC input | <= 3 us (stretch 2) | 2.1 | 2.2 | 2.2 | 2.1 | wakeup |
-| Bias start-up (mismatch worst 338 ns at tt) | <= 1000 ns | 334 | 418 | 302 | 252 | startup |
-| DM phase margin, worst OTA and state | >= 60 deg | 75.3 | 78.1 | 77.4 | 75.8 | stability |
-| CM phase margin, worst OTA and state | >= 45 deg | 58.1 | 60.2 | 59.2 | 55.6 | stability |
-| Output offset, no trim (reported) | none | 3 sigma about the mean: -12.4 to +17.3 mV | | | | tone |
-| Dynamic range; model match | >= 66 dB; <= 0.3 dB | the model is not built yet (signoff/pending) | | | | model |
-
-The planted K1 phase-swap fault fails response_1m (faults check passed). The stretch wake-up
-row (2 us) is missed at every corner. CI's wall time was 1694 s. Design-review runs and their
-figures: docs/review.md.
+RESULTS
 
 ## Commands
 
 Tools the project needs that no package carries (they come with the machine image): ngspice,
-xschem, Yosys and `signoff`, the project's sign-off; only a last line of `SIGNOFF PASS` from
+xschem, Yosys, Magic and `signoff`, the project's sign-off; only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off (`SIGNOFF OPEN` means that everything failing is listed in
 `signoff/pending`). The kit is found under `$PDK_ROOT` (default /opt/pdk).
 
@@ -96,13 +72,16 @@ Set up and run the tests and the sign-off (what `.ci/run` runs):
 
 `make check` runs the project's own tests (`make test`, pytest) and `signoff run` on every
 configuration in `signoff/`, then prints `signoff/pending`. One bench at one corner while
-working: `signoff sim signoff/kazeli.toml BENCH --corner tt`. Block benches and the design
-review's runs: `benches/blocks.toml` and `benches/review.toml` (docs/review.md gives the
-commands).
+working: `signoff sim signoff/kazeli.toml BENCH --corner tt`. `make layout` draws the core
+into build/gds/kazeli_biquad.gds; `make mismatch-hot` (30 mismatch samples at ss_hot) and
+`make crossings` (the corner crossings) are longer runs outside CI. Block benches and the
+design review's runs: `benches/blocks.toml` and `benches/review.toml` (doc/design_review.rst
+gives the commands and the recorded figures).
 
 ## Documents
 
-- docs/review.md: each finding of the plan's design review and the test or run that covers it.
-- docs/failures.md: each design failure with its cause and its fix.
-- doc/design_review.rst: cases found in a second review of the plan that held.
+- doc/design_review.rst: each finding of the design reviews, its failing case, severity, fix and
+  the test or run that covers it; the recorded runs; CI's budget.
+- doc/failures.md: each design failure with its cause and its fix.
+- doc/kazeli_biquad_layout.png: the drawn core (layout/plot_layout.py writes it from the GDS).
 - signoff/pending: every row, part and fault not met or not built yet, with its best figure.
