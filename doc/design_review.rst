@@ -4,13 +4,14 @@ Kazeli design review
 1. Findings and their coverage
 ------------------------------
 
-The plan was reviewed three times before design work: before the first circuit (R1 to R10,
-with a second reading that found case S1), after the first whole filter on transistors (R11
-to R16), and for the drawn core and for the model, logic and datasheet (R17 to R26). One more
-case, C1, was found in the runs of the extracted core. The table below gives each finding with
-its failing case, severity, fix and the test or run that covers it. "CI" is a row or check of ``signoff run`` that ``.ci/run`` runs at every corner; a recorded
-run was made once with the command given, and its figures are in section 2. Figures say
-whether they come from the schematic or from the extracted core.
+The plan was reviewed three times before design work: before the first circuit (R1 to R10, with
+a second reading that found case S1), after the first whole filter on transistors (R11 to R16),
+and for the drawn core and for the model, logic and datasheet (R17 to R26). Two more cases, C1
+and C2, were found in the runs of the extracted core. The table below gives each finding with
+its failing case, severity, fix and the test or run that covers it. "CI" is a row or check of
+``signoff run`` that ``.ci/run`` runs at every corner; a recorded run was made once with the
+command given, and its figures are in section 2. Figures say whether they come from the
+schematic or from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +168,12 @@ whether they come from the schematic or from the extracted core.
        -62.7 dBc at ss_hot, idle current 1.51 mA at tt. The coupling stays in the layout for
        its next revision.
      - Tone at every corner in CI with the extracted core; recorded runs (2.10).
+   * - C2
+     - Found in the extracted runs: integrator 1's loop in reset on the drawn core overshoots
+       11.8% at ss_cold (about 56 deg) where the schematic network has 77.8 deg.
+     - medium
+     - None yet; the reset state does not reach a sampled figure. Open in signoff/pending.
+     - benches/core.sp in CI (ov_v1_rst_pct, 2.8).
    * - R22 to R26
      - Model, logic and datasheet plan.
      - (open)
@@ -230,21 +237,22 @@ track 5 to 15 ns after CLK falls. (Schematic.)
      - 1.734
      - 443.6
 
-At ss_hot the PMOS cascodes leave saturation near VCM + 0.35 V, which limits the gain at the
-largest swing. The whole filter's THD at ss_hot is -62.7 dBc with the extracted core (2.10),
-so this is not mended. (Schematic OTA.)
+The gain at the largest swing is lowest at ss_hot. An earlier reading put it on the PMOS
+cascodes leaving saturation near VCM + 0.37 V, but the scan of the cascode bias lines in 2.9
+found nothing to gain there, so the limit is not located yet. The whole filter's THD at ss_hot
+is -62.7 dBc with the extracted core (2.10), so this is not mended. (Schematic OTA.)
 
 2.4 R5 and R16: P2 settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim benches/blocks.toml settle_p2 --corner ss_hot`` (a 0.6 V differential step;
-each measured P2 stretched to 350 ns; the value 200 ns into P2 is the final value) gave with
-10 uA units res_sec1_pct -0.275 and res_int2_pct -0.739, against the 0.2% budget. With the bias unit raised
-by a third (C1) the same run gave res_sec1_pct -0.075 and res_int2_pct -0.129 (t02_sec1_ns 39.0
-and t02_int2_ns 42.5 against a P2 of 45.3 ns), inside the budget (schematic core). On the extracted core,
-``signoff sim benches/review.toml settle_p2 --corner ss_hot`` gave res_sec1_pct -0.123 and
-res_int2_pct -0.530 (t02_int2_ns 51.6): integrator 2, loaded by the drawn core's wiring, misses
-the 0.2% budget.
+``signoff sim benches/blocks.toml settle_p2 --corner ss_hot`` (a 0.6 V differential step; each
+measured P2 stretched to 350 ns; the value 200 ns into P2 is the final value) gave with 10 uA
+units res_sec1_pct -0.275 and res_int2_pct -0.739, against the 0.2% budget. With the bias unit
+raised by a third (C1) the same run gave res_sec1_pct -0.075 and res_int2_pct -0.129
+(t02_sec1_ns 39.0 and t02_int2_ns 42.5 against a P2 of 45.3 ns), inside the budget (schematic
+core). On the extracted core, ``signoff sim benches/review.toml settle_p2 --corner ss_hot`` gave
+res_sec1_pct -0.123 and res_int2_pct -0.530 (t02_int2_ns 51.6): integrator 2, loaded by the
+drawn core's wiring, misses the 0.2% budget.
 
 The residual acts as extra damping, and its effect on the rows is measured directly on the
 whole filter with the extracted core at ss_hot: response_1m -2.327 dB (0.28 dB inside the
@@ -292,20 +300,22 @@ units, resp_1m_db and rej_3m_db against the quantized -2.44 and -30.59 dB).
      - -2.347
      - -30.09
 
-Wire loads, junctions, finite gain and the source move the 1 MHz figure by less than 0.01 dB. Charge injection and the OTA's input capacitance were not run as variants.
-Only the OTAs' speed moves it, and most of all the first-order section's. The section's
-unswitched K1 makes X a continuous-time function of the input, which its OTA follows with
-its closed-loop bandwidth, so the biquad's K1 and K3 take X(n) - T du/dt as P2E falls.
-``signoff sim benches/blocks.toml sec1_lag --corner tt`` (benches/sec1_lag.sp, ten coherent
-samples of 3 MHz) measured lag_ns 2.005, with re_ppm -4032: the error is mostly in quadrature (0.0038 in phase against 0.038 in quadrature, relative to the input). The ideal equations with that term
-added, (H1 - jwT) Hbq with T = 2.0 ns, give -2.338 dB at 1 MHz and -29.33 dB at 3 MHz: the
-lag accounts for +1.26 of the +1.4 dB at 3 MHz and +0.10 of the +0.22 dB at 1 MHz; the rest
-at 1 MHz follows the biquad OTAs' speed (the last row). This is finite bandwidth, not an error
-of the equations or the ratios. A third more OTA current (C1) moved the extracted filter's
-1 MHz figure from -2.294 to -2.311 dB at tt, so it is not corrected by current; the model
-carries it (signoff/pending, model). With the extracted core and the raised bias, response_1m
-reads -2.29 to -2.35 dB at the four corners, 0.24 dB or more inside the -2.05 dB limit
-(README, results).
+Wire loads, junctions, finite gain and the source move the 1 MHz figure by less than 0.01 dB.
+Charge injection and the OTA's input capacitance were not run as variants. Only the OTAs' speed
+moves it, and most of all the first-order section's. The section's unswitched K1 makes X a
+continuous-time function of the input, which its OTA follows with its closed-loop bandwidth, so
+the biquad's K1 and K3 take X(n) - T du/dt as P2E falls. ``signoff sim benches/blocks.toml
+sec1_lag --corner tt`` (benches/sec1_lag.sp, ten coherent samples of 3 MHz, schematic biquad as
+the load, 10 uA units) measured lag_ns 2.005, with re_ppm -4032: the error is mostly in
+quadrature (0.0038 in phase against 0.038 in quadrature, relative to the input). The ideal
+equations with that term added, (H1 - jwT) Hbq with T = 2.0 ns, give -2.338 dB at 1 MHz and
+-29.33 dB at 3 MHz: the lag accounts for +1.26 of the +1.4 dB at 3 MHz and +0.10 of the +0.22 dB
+at 1 MHz; the rest at 1 MHz follows the biquad OTAs' speed (the last row). This is finite
+bandwidth, not an error of the equations or the ratios. A third more OTA current (C1) moved the
+extracted filter's 1 MHz figure from -2.294 to -2.311 dB at tt, so it is not corrected by
+current; the model carries it (signoff/pending, model). With the extracted core and the raised
+bias, response_1m reads -2.29 to -2.35 dB at the four corners, 0.24 dB or more inside the -2.05
+dB limit (README, results).
 
 2.7 R15: corner crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -390,10 +400,45 @@ settle_p2 here has the schematic core.
 
 benches/core.sp holds the extracted core in reset (every phase open), P1 and P2 with CLK
 static, steps 5 uA into V1 and into Y in each state and prints the overshoot beyond the final
-step. With 10 uA units the overshoot of V1 was 1.3% (reset), 0.27% (P1) and 0.25% (P2) at tt,
-and 9.4%, 0.16% and 0.15% at ss_cold; Y showed none. The largest, 9.4% in reset at ss_cold,
-is that of a second-order loop with about 60 deg of phase margin. The figures at every corner
-with the raised bias unit are printed by the core bench in CI.
+step, in percent. The figures below are from the core bench of the clean-clone CI run
+(``signoff run signoff/kazeli_biquad.toml``), with the raised bias unit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - V1, reset
+     - V1, P1
+     - V1, P2
+     - Y, worst state
+   * - tt
+     - 2.12
+     - 0.34
+     - 0.32
+     - 0.001
+   * - ss_cold
+     - 11.8
+     - 0.18
+     - 0.17
+     - 0
+   * - ss_hot
+     - 4.95
+     - 0.20
+     - 0.19
+     - 0.0004
+   * - ff_hot
+     - 1.21
+     - 0.30
+     - 0.28
+     - 0.003
+
+Integrator 1 in reset, with every phase open, rings most (R7's state). An overshoot of 11.8%
+at ss_cold is that of a second-order loop with about 56 deg of phase margin, below the 60 deg
+that the pm rows ask and that the schematic network meets in the stability bench (74.8 deg
+worst). With 10 uA units the same figure was 9.4% (about 60 deg): the raised bias moved the
+loop's crossover up. The reset state lasts only while INT_RST is high and the overshoot does
+not reach a sampled figure, but the drawn loop is weaker than the schematic one there
+(C2, open in signoff/pending).
 
 2.9 R13: mismatch at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -462,14 +507,15 @@ and the gain row keeps its 1 Vppd tone bench.
 3. CI budget
 ------------
 
-CI must end within about 25 minutes on 8 cores and within 120 minutes on 2. The first cut,
-every block schematic, took 1694 s on a clean clone (spec 1228 s, the K1 fault on the 31.5 us
-response bench 458 s). Once the core is extracted, the simulations are measured first: with eight runs sharing the 8 cores, the whole filter with the extracted
-core took 42 s a simulated microsecond at tt (tone, 426 s for 10.2 us) and 37 s/us in the
-three-tone response run; the same run with the schematic core's devices as drawn and no wiring
-capacitance took 34 s/us at ss_hot. The drawn core has 402 transistors against 154 in its
-schematic, since every finger is extracted as a device, and 1233 wiring capacitors. The core
-bench alone (3.5 us held at a 0.5 ns step ceiling and a 10.4 us clocked run) took 251 s.
+CI must end within about 25 minutes on 8 cores and within 120 minutes on 2. The first cut, every
+block schematic, took 1694 s on a clean clone (spec 1228 s, the K1 fault on the 31.5 us response
+bench 458 s). Once the core is extracted, the simulations are measured first: with eight runs
+sharing the 8 cores, the whole filter with the extracted core took 42 s a simulated microsecond
+at tt (tone, 426 s for 10.2 us) and 37 s/us in the three-tone response run; the same run with
+the schematic core's devices as drawn and no wiring capacitance took 34 s/us at ss_hot. The
+drawn core has 402 transistors against 154 in its schematic, since every finger is extracted as
+a device, and 1233 wiring capacitors. The core bench alone (3.5 us held at a 0.5 ns step ceiling
+and a 10.4 us clocked run) took 251 s.
 
 The table gives the runs of one CI, in simulated microseconds of the whole filter, and their
 processor time at 42 s/us.
@@ -517,4 +563,15 @@ response tones in one run (2.11, from 22.2 to 10.2 us a run), response_late at s
 the wake-up run ending at 4.4 us (from 6.2), the core's held states of 1 us each, the K1 fault
 aimed at the wake-up run, and the two configurations run side by side.
 
-CI_WALL
+``git clone . /tmp/ci && cd /tmp/ci && HOME=$(mktemp -d) bash .ci/run`` on 2026-12-24 (8 cores)
+took 1742 s: SIGNOFF OPEN on both configurations, the spec check of signoff/kazeli.toml 1511 s,
+its faults check 215 s, and signoff/kazeli_biquad.toml alongside (spec 506 s, DRC 38 s, LVS 9 s,
+extraction 8 s, faults 12 s). That is about 4 minutes over the 25-minute aim. The spec check's
+runs, each timed from its start to its end with about nine runs sharing the 8 cores, took 11071
+s in all; the ten tone runs were 57% of it (741 to 767 s each at the corners, 471 to 550 s for
+the mismatch samples) and the five response runs 28%. The 2-core time was not run; from the
+processor time it is estimated at about 100 minutes.
+
+One more cut was tried and not taken: the tone run with its time step bounded at 2 ns instead
+of 1 ns took 18% less time at ss_hot, but moved thd_db by -0.064 dB (ss_hot) and +0.081 dB
+(tt).

@@ -53,7 +53,43 @@ listed in `signoff/pending`.
 - EN high wakes the macro; READY rises about 0.6 us later, after the integrators' reset.
   IBIAS sinks 10 uA.
 
-RESULTS
+## Results
+
+The figures below come from `.ci/run` on a clean clone of this tree on 2026-12-24 (`signoff
+run signoff/kazeli.toml`, verdict SIGNOFF OPEN: all that fails is in signoff/pending; its
+spec/values.csv). Every whole-filter figure is simulated with the extracted biquad core (C-only
+extraction of layout/kazeli_biquad.tcl) and every other block as its schematic, except the
+phase margins, which the stability bench takes on the schematic network with its estimated
+wire loads (schematic). Mismatch rows: six fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source, bench |
+|---|---|---|---|---|---|---|
+| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.090 | -0.050 | -0.096 | -0.120 | extracted, tone |
+| THD, same run | <= -60 dBc | -71.85 | -67.40 | -62.71 | -78.00 | extracted, tone |
+| THD of the bench ADC's held sample (bench figure, gates nothing) | none | -65.61 | -66.41 | -60.46 | -73.43 | extracted, tone |
+| Gain / THD, mismatch (worst of six at tt) | as above | -0.091 / -71.92 | | | | extracted, tone |
+| Response at 1 MHz re 200 kHz (track at CLK fall + 5 ns) | -2.45 +/- 0.4 dB | -2.319 | -2.350 | -2.327 | -2.290 | extracted, response |
+| Same, track at + 15 ns (project row response_late) | -2.45 +/- 0.4 dB | | | -2.334 | | extracted, response |
+| Main function: 3 MHz re 200 kHz | <= -26 dB | -29.44 | -29.15 | -29.13 | -29.46 | extracted, response |
+| Analog supply, enabled | <= 1.8 mA (tt) | 1.513 | | | | extracted, supply |
+| Analog supply, power-down | <= 2 uA | 0.0013 | 0.0005 | 0.0031 | 0.108 | extracted, powerdown |
+| Wake-up to 1%, DC input | <= 3 us (stretch 2) | 2.1 | 2.2 | 2.2 | 2.1 | extracted, wakeup |
+| Settled output over the DC input, with its sign (project row dc_gain) | 0.95 to 1.05 | 0.989 | 0.993 | 0.987 | 0.987 | extracted, wakeup |
+| Bias start-up (mismatch worst 398 ns at tt) | <= 1000 ns | 388 | 491 | 422 | 300 | extracted, startup |
+| DM phase margin, worst OTA and state | >= 60 deg | 74.8 | 77.8 | 77.5 | 75.1 | schematic, stability |
+| CM phase margin, worst OTA and state | >= 45 deg | 59.7 | 61.8 | 61.1 | 57.5 | schematic, stability |
+| Output offset, no trim (reported) | none | 3 sigma about the mean: -22.3 to +23.2 mV | | | | extracted, tone |
+| Dynamic range; model match | >= 66 dB; <= 0.3 dB | the model is not built yet (signoff/pending) | | | | model |
+
+The drawn core alone (`signoff run signoff/kazeli_biquad.toml`, same CI run) is clean in DRC
+(KLayout and Magic) and LVS, 82204 um2 (451.3 x 182.2 um), and its bench reads core.resp_1m_db
++0.346, +0.289, +0.310 and +0.374 dB at tt, ss_cold, ss_hot and ff_hot against the quantized
++0.309 dB. Both planted faults are caught: the K1 phase swap, rebuilt into the layout, fails
+dc_gain, and a CI unit left on the dummy net fails LVS. The stretch wake-up row (2 us) is
+missed at every corner. Under 30 mismatch samples at ss_hot (make mismatch-hot, outside CI)
+5 samples read THD above -60 dBc (signoff/pending). CI's wall time was 1742 s.
+
+![The drawn biquad core](doc/kazeli_biquad_layout.png)
 
 ## Commands
 
