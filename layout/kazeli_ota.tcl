@@ -436,23 +436,17 @@ proc kazeli_ota_draw {} {
             drop $xref 4.4 30.0
             via2 $xref 19.9
 
-            set so [col $sense [expr {$s < 0 ? 0 : 1}]]
-            set di [col $sense [expr {$s < 0 ? 1 : 0}]]
-            via1 $so 30.0
-            hwire metal2 [expr {min($so, $xsense) - 0.2}] [expr {max($so, $xsense) + 0.2}] 30.0 0.5
-            via1 $di 36.0
-            set xcms [expr {$X + $s * 29.6}]
-            hwire metal2 [expr {min($di, $xcms) - 0.2}] [expr {max($di, $xcms) + 0.2}] 36.0 0.5
-            drop $xcms 36.0 $ycms
-
-            set ro [col $ref [expr {$s < 0 ? 0 : 1}]]
-            set ri [col $ref [expr {$s < 0 ? 1 : 0}]]
-            via1 $ro 30.0
-            hwire metal2 [expr {min($ro, $xref) - 0.2}] [expr {max($ro, $xref) + 0.2}] 30.0 0.5
-            via1 $ri 36.0
-            set xcmr [expr {$X + $s * 34.3}]
-            hwire metal2 [expr {min($ri, $xcmr) - 0.2}] [expr {max($ri, $xcmr) + 0.2}] 36.0 0.5
-            drop $xcmr 36.0 $ycmr
+            # each device's source to its resistor column, its drain to CMS or CMR
+            foreach {ddev xcol xcm ycm2} [list $sense $xsense [expr {$X + $s * 29.6}] $ycms \
+                                           $ref $xref [expr {$X + $s * 34.3}] $ycmr] {
+                set src [col $ddev [expr {$s < 0 ? 0 : 1}]]
+                set drn [col $ddev [expr {$s < 0 ? 1 : 0}]]
+                via1 $src 30.0
+                hwire metal2 [expr {min($src, $xcol) - 0.2}] [expr {max($src, $xcol) + 0.2}] 30.0 0.5
+                via1 $drn 36.0
+                hwire metal2 [expr {min($drn, $xcm) - 0.2}] [expr {max($drn, $xcm) + 0.2}] 36.0 0.5
+                drop $xcm 36.0 $ycm2
+            }
 
             stack [get $sense x] [get $sense bot]
             drop [get $sense x] [get $sense bot] [expr {$s < 0 ? $yvsp : 21.2}]   ;# VSP, VSN
