@@ -444,16 +444,16 @@ not reach a sampled figure, but the drawn loop is weaker than the schematic one 
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make mismatch-hot`` ran 30 fixed-seed mismatch samples of the tone bench at ss_hot with the
-extracted core and the raised bias unit (benches/mismatch_hot.toml; the tone bench then bounded its time step at 1 ns). gain_db stayed within
--0.109 to -0.083 dB. thd_db read -63.43 to -56.42 dBc (mean -61.47, standard deviation 1.69
-dB), and 5 of the 30 samples are above the -60 dBc limit; the worst, sample 2, has a third
-harmonic of -57.0 dBc and a second of -77.3 dBc. THD does not follow the sample's output
-offset (-10.9 to +11.4 mV). The OTA's gain at the largest swing is lowest at ss_hot (2.3), and
-mismatch in the OTAs moves it further. A scan of the cascode bias lines gave nothing to gain
-there: with VCP's diode 2, 3, 8 and 12 um wide (4 as built) and VCN's 0.6 and 2 um (1 as
-built), ``ota_ol`` at ss_hot read a_035_db 43.2 to 47.6 against 47.8 as built, and lower
-gain elsewhere. The miss stands open in signoff/pending (thd_mismatch_hot). The mismatch rows
-of the specification run six samples at tt in CI.
+extracted core and the raised bias unit (benches/mismatch_hot.toml; the tone bench then bounded
+its time step at 1 ns). gain_db stayed within -0.109 to -0.083 dB. thd_db read -63.43 to -56.42
+dBc (mean -61.47, standard deviation 1.69 dB), and 5 of the 30 samples are above the -60 dBc
+limit; the worst, sample 2, has a third harmonic of -57.0 dBc and a second of -77.3 dBc. THD
+does not follow the sample's output offset (-10.9 to +11.4 mV). The OTA's gain at the largest
+swing is lowest at ss_hot (2.3); that mismatch lowers it further is the lead, not yet run. A scan of the
+cascode bias lines gave nothing to gain there: with VCP's diode 2, 3, 8 and 12 um wide (4 as
+built) and VCN's 0.6 and 2 um (1 as built), ``ota_ol`` at ss_hot read a_035_db 43.2 to 47.6
+against 47.8 as built, and lower gain elsewhere. The miss stands open in signoff/pending
+(thd_mismatch_hot). The mismatch rows of the specification run six samples at tt in CI.
 
 2.10 C1: the drawn core's wiring and THD at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -564,13 +564,18 @@ response tones in one run (2.11, from 22.2 to 9.9 us a run), tone and response r
 ss_hot only, the wake-up run ending at 4.4 us (from 6.2), the core's held states of 1 us each,
 the K1 fault aimed at the wake-up run, and the two configurations run side by side.
 
-``git clone . /tmp/ci && cd /tmp/ci && HOME=$(mktemp -d) bash .ci/run`` on 2026-12-24 (8 cores)
-took 1742 s: SIGNOFF OPEN on both configurations, the spec check of signoff/kazeli.toml 1511 s,
-its faults check 215 s, and signoff/kazeli_biquad.toml alongside (spec 506 s, DRC 38 s, LVS 9 s,
-extraction 8 s, faults 12 s). That is about 4 minutes over the 25-minute aim. The spec check's
-runs, each timed from its start to its end with about nine runs sharing the 8 cores, took 11071
-s in all; the ten tone runs were 57% of it (741 to 767 s each at the corners, 471 to 550 s for
-the mismatch samples) and the five response runs 28%. The 2-core time was not run; from the
-processor time it is estimated at about 100 minutes.
+``git clone . /tmp/ci && cd /tmp/ci && HOME=$(mktemp -d) bash .ci/run`` on 2026-12-24 (8
+cores) took 1742 s with the tone run bounded at 1 ns and ending at 10.2 us: SIGNOFF OPEN on
+both configurations, the spec check of signoff/kazeli.toml 1511 s, its faults check 215 s, and
+signoff/kazeli_biquad.toml alongside (spec 506 s, DRC 38 s, LVS 9 s, extraction 8 s, faults
+12 s). The spec check's runs, each timed from its start to its end with about nine runs
+sharing the 8 cores, took 11071 s in all; the ten tone runs were 57% of it and the five
+response runs 28%. A tone run bounded at 2 ns took 18% less time at ss_hot and moved thd_db by
+-0.064 dB (ss_hot) and +0.081 dB (tt), and the tone and response windows end by 9.8 us, so
+both benches now end at 9.9 us with a 2 ns bound.
 
-CI_WALL2
+The same command on the tree with that cut took 1392 s (23.2 minutes): SIGNOFF OPEN on both
+configurations, the spec check 1205 s (its runs 9107 s in all, the longest 622 s), the faults
+check 170 s, and signoff/kazeli_biquad.toml alongside (spec 442 s, DRC 35 s, LVS 10 s,
+extraction 10 s, faults 13 s). The README's figures are from this run. The 2-core time was not
+run; from the processor time it is estimated at about 90 minutes.

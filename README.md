@@ -64,10 +64,10 @@ wire loads (schematic). Mismatch rows: six fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
-| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.090 | -0.050 | -0.096 | -0.120 | extracted, tone |
-| THD, same run | <= -60 dBc | -71.85 | -67.40 | -62.71 | -78.00 | extracted, tone |
-| THD of the bench ADC's held sample (bench figure, gates nothing) | none | -65.61 | -66.41 | -60.46 | -73.43 | extracted, tone |
-| Gain / THD, mismatch (worst of six at tt) | as above | -0.091 / -71.92 | | | | extracted, tone |
+| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.090 | -0.049 | -0.096 | -0.120 | extracted, tone |
+| THD, same run | <= -60 dBc | -71.77 | -67.47 | -62.78 | -77.81 | extracted, tone |
+| THD of the bench ADC's held sample (bench figure, gates nothing) | none | -65.58 | -66.46 | -60.52 | -73.13 | extracted, tone |
+| Gain / THD, mismatch (worst of six at tt) | as above | -0.091 / -71.84 | | | | extracted, tone |
 | Response at 1 MHz re 200 kHz (track at CLK fall + 5 ns) | -2.45 +/- 0.4 dB | -2.319 | -2.350 | -2.327 | -2.290 | extracted, response |
 | Same, track at + 15 ns (project row response_late) | -2.45 +/- 0.4 dB | | | -2.334 | | extracted, response |
 | Main function: 3 MHz re 200 kHz | <= -26 dB | -29.44 | -29.15 | -29.13 | -29.46 | extracted, response |
@@ -87,7 +87,7 @@ The drawn core alone (`signoff run signoff/kazeli_biquad.toml`, same CI run) is 
 +0.309 dB. Both planted faults are caught: the K1 phase swap, rebuilt into the layout, fails
 dc_gain, and a CI unit left on the dummy net fails LVS. The stretch wake-up row (2 us) is
 missed at every corner. Under 30 mismatch samples at ss_hot (make mismatch-hot, outside CI)
-5 samples read THD above -60 dBc (signoff/pending). CI's wall time was 1742 s.
+5 samples read THD above -60 dBc (signoff/pending). CI's wall time was 1392 s on 8 cores.
 
 ![The drawn biquad core](doc/kazeli_biquad_layout.png)
 
