@@ -188,3 +188,17 @@ that showed them; all are schematic runs (no layout exists yet).
 - Fix: the bias reference diode narrowed from 4 to 3 um, which raises every OTA current by a
   third: -62.71 dBc at ss_hot on the extracted core. The virtual-ground coupling stays in the
   layout (doc/design_review.rst, C1).
+
+## Core bench: the held ADC stopped the run at ss_cold
+- Failed: `signoff sim signoff/kazeli_biquad.toml core --corner ss_cold` ended with "timestep
+  too small" at the bench ADC's bottom-plate source (v.xadc.vbtk) in the held P1 state, first
+  with the ADC clocked and then with it held in track by equal pulse levels.
+- Cause: the held ADC's pulse sources still set breakpoints every 100 ns in a state where the
+  filter's clock stands still.
+- Fix: with track = 1 the ADC's edges move 1 s out, past the run's end; the core bench then ran
+  at ss_cold (core.resp_1m_db +0.255 dB with 10 uA units).
+
+## Block benches: V1 moved to the core's ports
+- Failed: settle_p2 ("no such vector as v1d") and the first-order lag bench ("too few
+  parameters for subcircuit kazeli_biquad") after V1P and V1N became ports of kazeli_biquad.
+- Fix: both decks connect and save V1P and V1N at the core's ports.
