@@ -41,10 +41,10 @@ tone:     the window is nwin samples from sample r + skip, r the first sample af
                       0..nwin/2; harmonics that fold onto DC or onto m are left out, and a bin
                       reached by several harmonics is counted once
           offset_mv = 1000 * mean of the window
-response: one run holding three tones of equal input peak amp (200 kHz, 1 MHz, 3 MHz), one
-          window as in tone, coherent for each: with m_f each tone's bin,
-          gain_200k_db = 20 log10(A(m_200k) / amp), resp_1m_db = 20 log10(A(m_1M) / A(m_200k)),
-          rej_3m_db = 20 log10(A(m_3M) / A(m_200k)).
+response: one run holding tones of equal input peak amp (--tones: 200 kHz, then 1 MHz and/or
+          3 MHz; all three by default), one window as in tone, coherent for each: with m_f
+          each tone's bin, gain_200k_db = 20 log10(A(m_200k) / amp),
+          resp_1m_db = 20 log10(A(m_1M) / A(m_200k)), rej_3m_db = 20 log10(A(m_3M) / A(m_200k)).
 wakeup:   the samples from the first edge after EN rises; settled value y_s = mean of the last
           10 samples (|y_s| must exceed 1 mV); k = the first sample after which every sample
           lies within tol * |y_s| of y_s, which must come before those last 10:
@@ -266,23 +266,26 @@ def tone(table, freq, amp, nwin=100, skip=MIN_SKIP, vdd=None, hold=3e-9, min_ski
 
 
 RESPONSE_TONES = (200e3, 1e6, 3e6)
+RESPONSE_NAMES = {1e6: "resp_1m_db", 3e6: "rej_3m_db"}
 
 
-def response(table, amp, nwin=50, skip=MIN_SKIP, vdd=None, hold=3e-9):
+def response(table, amp, nwin=50, skip=MIN_SKIP, vdd=None, hold=3e-9, tones=RESPONSE_TONES,
+             min_skip=MIN_SKIP):
+    if tones[0] != 200e3 or len(tones) < 2 or any(f not in RESPONSE_NAMES for f in tones[1:]):
+        raise MeasureError("tones %s: 200 kHz first, then 1 MHz and/or 3 MHz" % (tones,))
     th = threshold(table, vdd)
-    w, fs = window(table, nwin, skip, th, hold)
-    bins = [coherent_bin(nwin, f, fs) for f in RESPONSE_TONES]
+    w, fs = window(table, nwin, skip, th, hold, min_skip)
+    bins = [coherent_bin(nwin, f, fs) for f in tones]
     if len(set(bins)) != len(bins):
         raise MeasureError("the tones share a bin in a window of %d samples" % nwin)
     a = amplitudes(w)
     ref = a[bins[0]]
     if ref <= 0:
         raise MeasureError("%s: no 200 kHz tone" % table["_path"])
-    return {
-        "gain_200k_db": 20 * math.log10(ref / amp),
-        "resp_1m_db": 20 * math.log10(a[bins[1]] / ref),
-        "rej_3m_db": 20 * math.log10(a[bins[2]] / ref),
-    }
+    fig = {"gain_200k_db": 20 * math.log10(ref / amp)}
+    for f, b in zip(tones[1:], bins[1:]):
+        fig[RESPONSE_NAMES[f]] = 20 * math.log10(a[b] / ref)
+    return fig
 
 
 def wakeup(table, tol=0.01, vdd=None, hold=3e-9, vdc=None):
@@ -339,6 +342,7 @@ def main(argv=None):
     p = sub.add_parser("response", parents=[common])
     p.add_argument("file")
     p.add_argument("--amp", type=float, required=True, help="differential input peak of each tone, V")
+    p.add_argument("--tones", default="200e3,1e6,3e6", help="200 kHz first, then 1 MHz and/or 3 MHz")
     p.add_argument("--nwin", type=int, default=50)
     p.add_argument("--skip", type=int, default=MIN_SKIP)
     p = sub.add_parser("wakeup", parents=[common])
@@ -363,7 +367,11 @@ def main(argv=None):
         elif a.cmd == "response":
             if a.amp <= 0:
                 raise MeasureError("--amp must be positive")
-            fig = response(read_table(a.file), a.amp, a.nwin, a.skip, a.vdd, at)
+            try:
+                tones = tuple(float(f) for f in a.tones.split(","))
+            except ValueError:
+                raise MeasureError("--tones %r is not a list of frequencies" % a.tones)
+            fig = response(read_table(a.file), a.amp, a.nwin, a.skip, a.vdd, at, tones)
         else:
             fig = wakeup(read_table(a.file), a.tol, a.vdd, at, a.vdc)
     except MeasureError as e:

@@ -36,14 +36,14 @@ schematic or from the extracted core.
      - OTA gain flatness too loose for -60 dBc.
      - high
      - A0 >= 66 dB and >= 63 dB over +/-0.35 V a side at ss_cold.
-     - Recorded run ota_ol at ss_cold (2.3); tone at ss_cold in CI. The model's swing curve
-       comes with the model (signoff/pending).
+     - Recorded run ota_ol at ss_cold (2.3); tone at ss_cold in CI. The model bench takes the
+       OTA's whole DC transfer at every corner (benches/model/ota_dc.sp).
    * - R4
      - Five THD contributors at -70 dBc add to -56 dBc.
      - high
      - Amplitude-sum budget of -61.4 dBc; at least 1 dB of margin on the filter's own output.
-     - Rows thd, thd_mismatch and thd_mismatch_hot in CI; the model's contributor printout
-       comes with the model (signoff/pending).
+     - Rows thd and thd_mismatch in CI, ``make mismatch-hot`` outside it (2.9); the model bench
+       prints each OTA's contribution alone and their sum at every corner (2.14).
    * - R5
      - Settling budget and gm stated at different corners.
      - medium
@@ -54,7 +54,8 @@ schematic or from the extracted core.
      - A planted phase fault on K3 moves no magnitude.
      - medium
      - The fault swaps the K1 branch's phases.
-     - The [[fault]] k1_phase_swap in CI (now aimed at the sign row dc_gain, R18, R23).
+     - The [[fault]] k1_phase_swap in CI (now aimed at the sign row dc_gain, R18, R23); the
+       model's tests catch each of the seven branch swaps (tests/test_model.py).
    * - R7
      - OTA 1 fastest in reset with every phase open, never held by a bench.
      - high
@@ -75,8 +76,11 @@ schematic or from the extracted core.
    * - R10
      - The planted DR fault sized blind.
      - medium
-     - Size it from the measured DR margin plus 2 dB.
-     - Comes with the model (signoff/pending, fault_dr).
+     - Size it from the larger of the measured DR margins (ss_cold 7.3 dB, ss_hot 4.5 dB) plus
+       2 dB: the NMOS output cascode bias VCN set low (its diode 4.3 um wide instead of 1 um)
+       costs 9.4 dB at ss_cold and 12.9 dB at ss_hot.
+     - The [[fault]] tests/faults/vcn_low.patch fails spec:dr in CI; recorded sizing runs
+       (2.15).
    * - S1
      - The ADC's track window had no latest closing time: 42 ns gives -2.894 dB at ss_hot.
      - high
@@ -174,13 +178,43 @@ schematic or from the extracted core.
      - medium
      - None yet; the reset state does not reach a sampled figure. Open in signoff/pending.
      - benches/core.sp in CI (ov_v1_rst_pct, 2.8).
-   * - R22 to R26
-     - Model, logic and datasheet plan.
-     - (open)
-     - Not built yet: the model, the sequencer's bench and flow and the datasheet stand in
-       signoff/pending.
-     - signoff/pending.
-
+   * - R22
+     - The agreement row would be met by construction if the R12 shift were fitted to the same
+       bench's 1 MHz figure.
+     - high
+     - The model takes the X lag T from a block run of the first-order section loaded by the
+       biquad's K1 and K3 branches and the drawn core's X, bottom-plate and virtual-ground
+       capacitances read from the extraction (benches/model/lag.sp); no whole-filter figure
+       enters it.
+     - Row model_match at every corner in CI; the 3 MHz comparison in the datasheet (section
+       5) and 2.14.
+   * - R23
+     - The model's tests missed the first-order K2 phase swap; the rows missed an inverting
+       macro.
+     - high
+     - Step samples checked with their sign within 0.001; a table of the 7 phase swaps and 11
+       doubled units in tests/test_model.py, each caught; the project row dc_gain on
+       transistors.
+     - tests/test_model.py; dc_gain in CI.
+   * - R24
+     - Noise read straight from .noise is 9 to 19 dB low.
+     - high
+     - kT/C per switched capacitor, phase and side from the charge equations; OTA noise from
+       .noise in each held state, 1 kHz to 10 GHz (at least ten times the loop's bandwidth,
+       checked), noiseless DC paths (noisy=0), folded as a sampled white sequence; labelled an
+       estimate.
+     - tests/test_model.py (RC sampler: kT/C); the model bench in CI.
+   * - R25
+     - The model bench and the DR fault add eight whole-filter runs to CI.
+     - high
+     - One two-tone run a corner, 7.8 us: its window starts 20 samples after READY, which moves
+       a ratio of two fundamentals by under 0.001 dB (2.14).
+     - CI's wall time (section 3).
+   * - R26
+     - The stock flow stops at the power grid on a small design.
+     - high
+     - Explicit die (60 by 60 um) and core area, the 5% derate in the SDC, CORNERS = slow fast.
+     - Rows seq_setup, seq_hold and seq_route in CI (flow/run.sh); 2.16.
 
 2. Recorded runs
 ----------------
@@ -313,7 +347,7 @@ equations with that term added, (H1 - jwT) Hbq with T = 2.0 ns, give -2.338 dB a
 at 1 MHz; the rest at 1 MHz follows the biquad OTAs' speed (the last row). This is finite
 bandwidth, not an error of the equations or the ratios. A third more OTA current (C1) moved the
 extracted filter's 1 MHz figure from -2.294 to -2.311 dB at tt, so it is not corrected by
-current; the model carries it (signoff/pending, model). With the extracted core and the raised
+current; the model carries it (2.14). With the extracted core and the raised
 bias, response_1m reads -2.29 to -2.35 dB at the four corners, 0.24 dB or more inside the -2.05
 dB limit (README, results).
 
@@ -503,6 +537,223 @@ all) read gain_200k_db -0.1039, resp_1m_db -2.2938 and rej_3m_db -29.221; one ru
 tones at a third of 1 Vppd each (10.2 us) read -0.0951, -2.3007 and -29.236. The transition
 band figures agree within 0.02 dB; the 200 kHz gain of the smaller tone is 0.009 dB higher,
 and the gain row keeps its 1 Vppd tone bench.
+
+2.12 Input amplitude at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweep-amplitude`` was run on 2026-12-24. It runs ``signoff sim benches/sweeps.toml
+tone_amplitude --corner tt --at amplitude=0.25,0.5,0.65,0.75,0.85``, three simulations at a
+time, and took 525 s. The bench is benches/tone.sp with the input peak made the parameter
+amplitude (default 0.5, derived into build/sweep/ by the Makefile), and measure.py takes the
+same peak from the run. Its 1 Vppd run reads the figures of the tone bench at tt to the last
+printed digit. The figures at each differential input amplitude are given below (source:
+extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input, Vppd
+     - gain_db
+     - thd_db
+     - thd_adc_db
+     - offset_mv
+   * - 0.5
+     - -0.084
+     - -75.11
+     - -69.77
+     - 1.024
+   * - 1.0
+     - -0.090
+     - -71.77
+     - -65.58
+     - 1.027
+   * - 1.3
+     - -0.092
+     - -70.12
+     - -65.65
+     - 1.034
+   * - 1.5
+     - -0.097
+     - -61.16
+     - -59.63
+     - 1.046
+   * - 1.7
+     - -0.111
+     - -51.81
+     - -51.42
+     - 1.072
+
+THD stays below -60 dBc up to 1.5 Vppd and rises steeply above 1.3 Vppd, by 9 dB from 1.3 to
+1.5 Vppd and by another 9 dB to 1.7 Vppd, where it is still 12 dB below the 1% level (-40 dBc).
+The 1% THD level at tt therefore lies above 1.7 Vppd, above the 1.3 Vppd that the dynamic range
+estimate assumes. The sweep did not go further, and no other corner was swept.
+
+2.13 Input common mode at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweep-cm`` was run on 2026-12-24. It runs ``signoff sim benches/sweeps.toml tone_cm
+--corner tt --at cm_shift=-0.2,0,0.2``, three simulations at a time, and took 348 s. The bench
+is the tone bench (200 kHz, 1 Vppd) with the common mode of both input sources moved from
+VDDA/2 by cm_shift (benches/kazeli_tb.spice with that parameter, default 0, derived into
+build/sweep/ by the Makefile). The macro's VCM and the bench ADC's reference stay at VDDA/2.
+The run at 0 V reads the figures of the tone bench at tt to the last printed digit. The figures
+at each input common mode are given below (source: extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input common mode
+     - gain_db
+     - thd_db
+     - thd_adc_db
+     - offset_mv
+   * - 0.7 V (VDDA/2 - 0.2 V)
+     - -0.082
+     - -68.99
+     - -63.86
+     - 1.098
+   * - 0.9 V (VDDA/2)
+     - -0.090
+     - -71.77
+     - -65.58
+     - 1.027
+   * - 1.1 V (VDDA/2 + 0.2 V)
+     - -0.098
+     - -73.02
+     - -67.22
+     - 0.954
+
+Over 0.4 V of input common mode the gain moves by 0.016 dB and THD by 4 dB, worst at the low
+end (-69.0 dBc, 9 dB inside the -60 dBc limit). The cause of the trend was not investigated,
+and the other corners were not run.
+
+
+2.14 R22, R24, R25: the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/kazeli.toml model --corner X`` (benches/model/bench.py, extracted core) was
+run once at each corner on 2026-12-24. Its block runs give the OTA's DC transfer, each loop's
+held-state noise and settling, the unit capacitance, the switch's injection and the section's
+lag T; the model then gives the figures below, and the bench's own two-tone run gives the
+transistors' 1 MHz figure. The table gives the main figures (model unless marked).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T (ns)
+     - A0 (dB)
+     - 1% THD (Vppd)
+     - Noise (uVrms, estimate)
+     - dr_db
+     - 1 MHz, model
+     - 1 MHz, extracted
+     - match_1m_db
+   * - tt
+     - 1.77
+     - 69.1
+     - 2.06
+     - 162.1
+     - 72.98
+     - -2.361
+     - -2.314
+     - 0.046
+   * - ss_cold
+     - 2.05
+     - 67.1
+     - 1.78
+     - 134.6
+     - 73.32
+     - -2.350
+     - -2.352
+     - 0.002
+   * - ss_hot
+     - 2.28
+     - 66.2
+     - 1.64
+     - 170.4
+     - 70.51
+     - -2.339
+     - -2.326
+     - 0.013
+   * - ff_hot
+     - 1.71
+     - 69.4
+     - 2.30
+     - 189.3
+     - 72.58
+     - -2.364
+     - -2.287
+     - 0.076
+
+The lag from the block run (1.77 ns at tt) is below the 2.0 ns that benches/sec1_lag.sp read
+with the schematic biquad as the load and 10 uA units; the raised bias (C1) explains the
+difference in part, and sec1_lag was not rerun. The transistors' window in the model bench
+starts 20 samples after READY: on the tt run's table the 1 MHz figure read -2.31445 dB at 40
+samples, -2.31379 at 20 and -2.31452 at 15, so the start transient moves it by under 0.001 dB
+there (R25). Each run took 5 to 6.5 minutes on one core, the two-tone run about 4 of them. The
+model's THD at 1 Vppd (-84 dBc at tt, -66 dBc at ss_hot) is lower than the transistors' (-71.8
+and -62.8 dBc): the model takes only the OTAs' static curves, and its figure gates nothing.
+
+2.15 R10: sizing the DR fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench without its two-tone run was run in copies of the tree with the bias patched.
+Lowering VCP moved nothing (its diode 0.5/8 instead of 4/2 gave 73.33 against 73.33 dB at
+ss_cold), because VCP sits 0.1 V above ground already at ss_cold and the PMOS cascodes do not
+limit the swing, so lowering it further changes nothing. Lowering VCN, by widening its diode MB7 (1 um at L = 2 um in the design), gave
+the figures below. Past about 4.5 um the OTA's sinks leave saturation altogether and the
+operating point fails, so the fault sits at 4.3 um, which costs 9.4 dB at ss_cold, the larger
+margin (7.3 dB) plus 2.1 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - MB7 width
+     - dr_db ss_cold
+     - dr_db ss_hot
+     - dr_db tt
+     - dr_db ff_hot
+   * - 1 um (design)
+     - 73.32
+     - 70.51
+     - 72.98
+     - 72.58
+   * - 4 um
+     - 68.25
+     - 64.44
+     -
+     -
+   * - 4.3 um (the fault)
+     - 63.93
+     - 57.63
+     - 68.98
+     - 71.47
+   * - 4.6 um
+     - 52.49
+     - 51.43
+     -
+     -
+   * - 5, 6 and 7 um
+     - no operating point of the OTA's DC transfer (5, 6 um); A0 of -3 dB (7 um)
+     -
+     -
+     -
+
+With the fault, the whole model bench, the two-tone run included, ran at ff_hot (match_1m_db
+0.001 dB), so the fault does not stop the bench at any corner that was run.
+
+2.16 R26: the sequencer's bench and flow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/kazeli.toml seq_bench --corner tt`` gave failures 0 and unknowns 0 (3736
+comparisons each on the RTL and the gate-level netlist, six power-up runs with the clock
+stopped low, high and unknown). ``signoff sim signoff/kazeli.toml seq_flow --corner tt`` gave
+setup slack 77.51 ns (slow corner), hold slack 0.107 ns (fast corner) and no violation, in
+63 s. The planted reset-count fault, applied to a copy, gave 572 failures. With N_RST = 3 in a
+copy, the bench (with its reference model at 3) passed and READY came 470 ns after EN; one
+wake-up run at tt gave t_wake_us 2.0 against 2.1 with N_RST = 4, and gain_dc 0.989. The other
+corners were not run with N_RST = 3.
 
 3. CI budget
 ------------

@@ -1,16 +1,12 @@
-// kazeli_seq: wake-up sequencer of the Kazeli switched-capacitor low-pass.
-//
-// EN low resets everything asynchronously: BIAS_EN, CLK_EN and READY low, INT_RST high.
-// EN high: BIAS_EN follows EN at once (a buffer, so the bias starts before the clock);
-// CLK_EN rises after a two-flop synchroniser of EN; INT_RST holds the integrators reset for
-// N_RST more cycles of CLK, then falls in the same cycle that READY rises. Both stay so
-// while EN is high. Every output is a flop output, or a buffer of EN for BIAS_EN.
+// =============================================================================================
+// kazeli_seq.sv          wake-up sequencer of the Kazeli filter
+// =============================================================================================
 module kazeli_seq #(
     parameter int N_RST = 4                   // integrator reset cycles after CLK_EN, >= 1
 ) (
     input  logic CLK,                         // bench clock, 10 MHz
-    input  logic EN,                          // enable, asynchronous, active high
-    output logic BIAS_EN,                     // bias and VCM enable
+    input  logic EN,                          // enable, active high; low resets all at once
+    output logic BIAS_EN,                     // bias and VCM enable, a buffer of EN
     output logic CLK_EN,                      // clock generator enable
     output logic INT_RST,                     // integrator reset, active high
     output logic READY                        // output valid
@@ -21,21 +17,21 @@ module kazeli_seq #(
     logic [CW-1:0]  cnt;                      // reset cycles counted since CLK_EN
     logic           last;                     // this cycle ends the reset
 
-    assign BIAS_EN = EN;
+    assign BIAS_EN = EN;                      // so the bias starts before the clock
     assign last    = CLK_EN && (cnt == CW'(N_RST - 1));
 
-    // Two-flop synchroniser of EN; its second flop is CLK_EN.
+    // Synchroniser of EN
     always_ff @(posedge CLK or negedge EN) begin
         if (!EN) begin
             meta   <= 1'b0;
             CLK_EN <= 1'b0;
         end else begin
             meta   <= EN;
-            CLK_EN <= meta;
+            CLK_EN <= meta;                   // second flop is the output
         end
     end
 
-    // Reset counter: counts the cycles with CLK_EN high until READY.
+    // Reset cycle counter
     always_ff @(posedge CLK or negedge EN) begin
         if (!EN)
             cnt <= '0;
@@ -43,12 +39,12 @@ module kazeli_seq #(
             cnt <= cnt + 1'b1;
     end
 
-    // READY rises and INT_RST falls on the same edge, each from its own flop.
+    // Reset release and READY
     always_ff @(posedge CLK or negedge EN) begin
         if (!EN) begin
             READY   <= 1'b0;
             INT_RST <= 1'b1;
-        end else if (last) begin
+        end else if (last) begin              // same edge, each from its own flop
             READY   <= 1'b1;
             INT_RST <= 1'b0;
         end

@@ -289,6 +289,30 @@ def test_response_window(tmp_path):
     assert rc != 0
 
 
+@pytest.mark.parametrize("g1m", [G1M, 1.1])
+def test_response_two_tones(tmp_path, g1m):
+    # 200 kHz and 1 MHz only (the model bench's run): no 3 MHz figure, 1 MHz read in both orders
+    s = sum(sine(100, f, 0.25 * g, phase=0.3 + 0.4 * i) for i, (f, g) in enumerate(zip((200e3, 1e6), (0.9, 0.9 * g1m))))
+    f = write_table(tmp_path / "r.txt", s, t_ready=READY)
+    rc, fig, err = run("response", f, "--amp", 0.25, "--tones", "200e3,1e6")
+    assert rc == 0, err
+    assert fig["gain_200k_db"] == pytest.approx(20 * math.log10(0.9), abs=1e-3)
+    assert fig["resp_1m_db"] == pytest.approx(20 * math.log10(g1m), abs=1e-3)
+    assert "rej_3m_db" not in fig
+    # a caller may lower the skip rule for a ratio of fundamentals (the model bench's 20), never
+    # below what it names
+    table = measure.read_table(str(f))
+    assert measure.response(table, 0.25, skip=20, hold=3e-9, tones=(200e3, 1e6), min_skip=20)["resp_1m_db"] == \
+        pytest.approx(20 * math.log10(g1m), abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.response(table, 0.25, skip=19, hold=3e-9, tones=(200e3, 1e6), min_skip=20)
+    with pytest.raises(measure.MeasureError):
+        measure.response(table, 0.25, skip=20, hold=3e-9, tones=(200e3, 1e6))
+    for bad in ("1e6,200e3", "200e3", "200e3,2e6", "200e3,x"):
+        rc, _, err = run("response", f, "--amp", 0.25, "--tones", bad)
+        assert rc != 0, bad
+
+
 # ---------- wakeup ----------
 
 T_EN = T0 + 2 * T + 40 * NS           # EN rises in period 2; first sample after it is 3

@@ -39,6 +39,8 @@ listed in `signoff/pending`.
 | kazeli_vcm | cells/kazeli_vcm.sch | VDDA/2 divider with decoupling, off in power-down |
 | kazeli_clkgen | cells/kazeli_clkgen.sch | two-phase non-overlapping clock with early phases; all phases low when disabled |
 | kazeli_seq | rtl/kazeli_seq.sv | wake-up sequencer, synthesised to sky130_fd_sc_hd (rtl/synth.tcl, rtl/seq2spice.py) and simulated as the kit's transistor cells on VDDD |
+| model | model/, benches/model/ | the sampled-data model (charge equations per phase, OTA swing curves, settling, injection, the section's lag, a kT/C and OTA noise estimate) and its bench, which fills it from block runs at each corner and compares it with the whole filter |
+| sequencer checks | benches/seq/, flow/ | Icarus benches on the RTL and gate level; the kit's stock OpenROAD flow (slow and fast corners, 5% derate) |
 
 ## Interface
 
@@ -79,7 +81,10 @@ wire loads (schematic). Mismatch rows: six fixed-seed samples at tt.
 | DM phase margin, worst OTA and state | >= 60 deg | 74.8 | 77.8 | 77.5 | 75.1 | schematic, stability |
 | CM phase margin, worst OTA and state | >= 45 deg | 59.7 | 61.8 | 61.1 | 57.5 | schematic, stability |
 | Output offset, no trim (reported) | none | 3 sigma about the mean: -22.3 to +23.2 mV | | | | extracted, tone |
-| Dynamic range; model match | >= 66 dB; <= 0.3 dB | the model is not built yet (signoff/pending) | | | | model |
+| Dynamic range, 1 MHz band, 1% THD level to the noise estimate | >= 66 dB (stretch 70) | 72.98 | 73.32 | 70.51 | 72.58 | model, model |
+| Model against transistors, 1 MHz | <= 0.3 dB | 0.046 | 0.002 | 0.013 | 0.076 | model and extracted, model |
+| Sequencer: mismatches, unknown outputs (RTL and gate level) | 0, 0 | 0, 0 | | | | Icarus, seq_bench |
+| Sequencer: setup / hold slack, slow and fast, 5% derate; violations | >= 0; 0 | 77.51 ns / 0.107 ns; 0 | | | | OpenROAD, seq_flow |
 
 The drawn core alone (`signoff run signoff/kazeli_biquad.toml`, same CI run) is clean in DRC
 (KLayout and Magic) and LVS, 82204 um2 (451.3 x 182.2 um), and its bench reads core.resp_1m_db
@@ -102,6 +107,15 @@ Set up and run the whole filter at the typical corner (every whole-filter bench,
 
     make setup && make typical
 
+`make typical` runs the benches side by side, one simulation a core on `JOBS` cores (default:
+all of them; `make typical JOBS=3` took 704 s on 2026-12-24, most of it the response bench's two
+runs at the early and late track ends), each in its own folder `build/typical/BENCH`. It prints
+a line as each bench starts and ends, with its wall time, and then one table of every figure
+printed, with the limit and verdict of each row that judges it. A bench that fails to run, or
+a row that is missed, is named at the end and fails the target; the stretch wake-up row is
+shown as missed (stretch) and fails nothing. `make plots` then draws the wake-up waveform and
+the response against the quantized nominal into doc/ from those runs.
+
 Set up and run the tests and the sign-off (what `.ci/run` runs):
 
     make setup && make check
@@ -110,14 +124,20 @@ Set up and run the tests and the sign-off (what `.ci/run` runs):
 configuration in `signoff/`, then prints `signoff/pending`. One bench at one corner while
 working: `signoff sim signoff/kazeli.toml BENCH --corner tt`. `make layout` draws the core
 into build/gds/kazeli_biquad.gds; `make mismatch-hot` (30 mismatch samples at ss_hot) and
-`make crossings` (the corner crossings) are longer runs outside CI. Block benches and the
-design review's runs: `benches/blocks.toml` and `benches/review.toml` (doc/design_review.rst
-gives the commands and the recorded figures).
+`make crossings` (the corner crossings) are longer runs outside CI, as are `make
+sweep-amplitude` (the tone bench from 0.5 to 1.7 Vppd) and `make sweep-cm` (the input common
+mode at VDDA/2 and 0.2 V either side), three simulations at a time (`SWEEP_JOBS`). Block
+benches and the design review's runs: `benches/blocks.toml` and `benches/review.toml`
+(doc/design_review.rst gives the commands and the recorded figures).
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, each figure marked model, schematic or extracted.
+- doc/response_nominal.png, doc/thd_amplitude.png, doc/wakeup_waveform.png: its plots, drawn by
+  doc/plots/*.py from the runs that `make typical` and `make sweep-amplitude` leave in build/
+  (`make plots`).
 - doc/design_review.rst: each finding of the design reviews, its failing case, severity, fix and
   the test or run that covers it; the recorded runs; CI's budget.
 - doc/failures.md: each design failure with its cause and its fix.
 - doc/kazeli_biquad_layout.png: the drawn core (layout/plot_layout.py writes it from the GDS).
-- signoff/pending: every row, part and fault not met or not built yet, with its best figure.
+- signoff/pending: every row and part not met yet, with its best figure.

@@ -202,3 +202,23 @@ that showed them; all are schematic runs (no layout exists yet).
 - Failed: settle_p2 ("no such vector as v1d") and the first-order lag bench ("too few
   parameters for subcircuit kazeli_biquad") after V1P and V1N became ports of kazeli_biquad.
 - Fix: both decks connect and save V1P and V1N at the core's ports.
+
+## Model bench: a loop's bandwidth from .ac
+- Failed: benches/model/loop.sp measured each held loop's bandwidth as the 3 dB point of its
+  closed-loop response; in the first-order section's P1 state the response never fell 3 dB
+  (`signoff sim signoff/kazeli.toml model --corner tt`: "out of interval").
+- Cause: with a light output load, the input capacitor, the virtual ground and the feedback
+  capacitor pass the input straight to the output at high frequency (0.84 of the DC gain).
+- Fix: the loop's time constant is taken from a small step's residual (1e-2 to 1e-4), and
+  the bandwidth check of the noise integration uses 1/(2 pi tau).
+
+## Model bench: no step in a state without an input capacitor
+- Failed: biquad OTA 1 in P2 has no input capacitor on its virtual ground; the 1 fF test
+  input and a 10 mV step gave 6 uV at the output, and the bench refused it.
+- Fix: each state's step is scaled so that the output moves 5 mV.
+
+## DR fault: the PMOS cascode bias
+- Failed: a fault that set VCP low (its diode 0.5/8 um instead of 4/2 um) did not move dr_db
+  at ss_cold (73.33 dB either way).
+- Cause: VCP is 0.1 V above ground at ss_cold already; the swing is not limited there.
+- Fix: the fault sets the NMOS cascode bias VCN low instead (doc/design_review.rst, 2.15).
