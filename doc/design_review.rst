@@ -150,6 +150,8 @@ schematic or from the extracted core.
      - high
      - KLU in transient decks, the three response tones in one 9.9 us run (2.11),
        response_late at ss_hot only, the two configurations side by side, R13 outside CI.
+       With the model bench and the DR fault, CI took 3885 s on 8 cores (fa30dc8): the aim is
+       missed, open in signoff/pending (ci_time).
      - Section 3.
    * - R20
      - The drawn OTAs' stability never shown on the extracted netlist.
@@ -830,3 +832,64 @@ configurations, the spec check 1205 s (its runs 9107 s in all, the longest 622 s
 check 170 s, and signoff/kazeli_biquad.toml alongside (spec 442 s, DRC 35 s, LVS 10 s,
 extraction 10 s, faults 13 s). The README's figures are from this run. The 2-core time was not
 run; from the processor time it is estimated at about 90 minutes.
+
+With the model bench and the DR fault, ``git clone /work/main /tmp/ci3 && cd /tmp/ci3 &&
+HOME=$(mktemp -d) bash .ci/run`` on 2026-12-24 (commit fa30dc8, 8 cores) took 3885 s (64.8
+minutes): SIGNOFF PASS on signoff/kazeli.toml (27 of 27 spec items, 3 of 3 faults) and SIGNOFF
+OPEN on signoff/kazeli_biquad.toml (the tool: row of signoff/pending), exit 0. Set-up, build and
+tests took about 5 minutes, the spec check of signoff/kazeli.toml 2586 s and its faults check
+1265 s; signoff/kazeli_biquad.toml ran alongside (spec 924 s). The runs, each timed from its
+first file to its last, took in all:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Runs
+     - Seconds in all
+   * - tone (4 corners, 6 mismatch samples at tt)
+     - 10
+     - 8476
+   * - response (4 corners, response_late at ss_hot)
+     - 5
+     - 5034
+   * - model (4 corners)
+     - 4
+     - 3130
+   * - wakeup, supply, powerdown, startup, stability, seq_bench, seq_flow
+     - 26
+     - 3309
+   * - faults: K1 (wakeup at 4 corners), DR (model at 4 corners), sequencer
+     - 9
+     - 3633
+   * - core configuration: core bench at 4 corners
+     - 4
+     - 3479
+
+The 25-minute aim is missed by 40 minutes. What the logs show:
+
+- Runs took longer than on the machine of the 1392 s run. The core configuration's spec
+  check, whose decks did not change, took 924 s against 442 s. A tone run at tt took 1145 s in
+  this CI, where about twelve simulations shared the 8 cores while the core configuration ran,
+  and the mismatch samples 626 to 687 s later in the run; the same deck took 388 to 435 s here
+  afterwards, alone or with up to seven others. The cause of the spread was not found: the
+  host's own load cannot be seen from here.
+- The model bench and the DR fault add eight whole-filter runs of 7.8 us and their block runs
+  (3130 s, and 2484 s of the faults row). signoff ran each fault's corners two at a time, so the DR
+  fault set the faults check at two model benches end to end (1265 s).
+
+Tried, each on a copy of this run's tt decks (``ngspice -b`` in /tmp, not kept):
+
+- Time step bound 5 ns instead of 2 ns in the tone run: 360 s against 388 s (eight runs
+  sharing the cores), thd_db -71.38 against -71.85 dBc; in the model's two-tone run 309 s, with
+  resp_1m_db within 0.002 dB; 10 ns was slower (348 s). The bound is not what limits the step:
+  a 9.9 us tone run takes about 19900 time points against the 4950 that 2 ns enforces.
+- Gear integration instead of trapezoidal in the tone run: 520 s against 393 s, 29500 time
+  points, thd_db -71.27 dBc.
+- A shorter tone window start is excluded by R8 (at least 40 samples after READY).
+
+Neither cut is taken. From the whole-filter microseconds of one CI (253 us at about 40 s/us,
+the tone deck's speed measured afterwards) and the other runs at that speed, one CI is about
+13500 s of processor time, about 113 minutes on 2 cores if both stay busy: under the 120-minute
+limit with little margin, and over it if the runs are as slow as in this CI. The 2-core time was
+not run. The item stands in signoff/pending (ci_time).
