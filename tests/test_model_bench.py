@@ -115,6 +115,17 @@ def test_caps_refuse_unparsed_line(tmp_path, line):
         bench.extracted_caps(str(path))
 
 
+def test_caps_read_continued_line(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt kazeli_biquad XP XN\nC3 G1A\n+ VSS 2e-15 $ wire\n.ends\n")
+    assert bench.extracted_caps(str(path)) == {frozenset(("g1a", "vss")): 2e-15}
+
+
+def test_caps_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        bench.extracted_caps(str(tmp_path / "none.spice"))
+
+
 # ==============================================================================================
 # Swing curve
 # ==============================================================================================
@@ -270,3 +281,4 @@ def test_spice_needs_signoff_env(stand_in):
     stand_in.delenv("SIGNOFF_HEADER")
     with pytest.raises(BenchError):
         bench.spice("switch")
+

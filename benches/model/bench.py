@@ -33,7 +33,9 @@ import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
 import measure  # noqa: E402
+from model import netlist  # noqa: E402
 
 HERE     = os.path.join(ROOT, "benches", "model")
 OUT_STEP = 5e-3          # V, differential output step of the loop runs (linear settling)
@@ -124,27 +126,28 @@ def table(path, columns):
 
 def extracted_caps(path):
     """Capacitors of the kazeli_biquad subcircuit in PATH: {frozenset((a, b)): farads}."""
+    try:
+        lines = netlist.logical_lines(path)
+    except netlist.NetlistError as err:
+        raise BenchError(str(err)) from None
     caps = {}
     inside = False
-    with open(path) as f:
-        for ln in f:
-            word = ln.split()
-            if not word:
-                continue
-            key = word[0].lower()
-            if key == ".subckt":
-                inside = len(word) > 1 and word[1].lower() == "kazeli_biquad"
-            elif key == ".ends":
-                inside = False
-            elif inside and key.startswith("c"):
-                if len(word) < 4:
-                    raise BenchError(f"{path}: unparsed capacitor: {ln.strip()}")
-                try:
-                    value = float(word[3])
-                except ValueError:
-                    raise BenchError(f"{path}: unparsed capacitor: {ln.strip()}") from None
-                pair = frozenset((word[1].lower(), word[2].lower()))
-                caps[pair] = caps.get(pair, 0.0) + value
+    for ln in lines:
+        word = ln.split()
+        key = word[0]
+        if key == ".subckt":
+            inside = len(word) > 1 and word[1] == "kazeli_biquad"
+        elif key == ".ends":
+            inside = False
+        elif inside and key.startswith("c"):
+            if len(word) < 4:
+                raise BenchError(f"{path}: unparsed capacitor: {ln}")
+            try:
+                value = float(word[3])
+            except ValueError:
+                raise BenchError(f"{path}: unparsed capacitor: {ln}") from None
+            pair = frozenset((word[1], word[2]))
+            caps[pair] = caps.get(pair, 0.0) + value
     return caps
 
 
