@@ -150,8 +150,8 @@ schematic or from the extracted core.
      - high
      - KLU in transient decks, the three response tones in one 9.9 us run (2.11),
        response_late at ss_hot only, the two configurations side by side, R13 outside CI.
-       With the model bench and the DR fault, CI took 3885 s on 8 cores (fa30dc8): the aim is
-       missed, open in signoff/pending (ci_time).
+       With the model bench and the DR fault, CI took 3885 s (fa30dc8) and 2265 s (ab36df0) on
+       8 cores: the aim is missed, open in signoff/pending (ci_time).
      - Section 3.
    * - R20
      - The drawn OTAs' stability never shown on the extracted netlist.
@@ -893,3 +893,13 @@ the tone deck's speed measured afterwards) and the other runs at that speed, one
 13500 s of processor time, about 113 minutes on 2 cores if both stay busy: under the 120-minute
 limit with little margin, and over it if the runs are as slow as in this CI. The 2-core time was
 not run. The item stands in signoff/pending (ci_time).
+
+The same command on ab36df0 (the model bench reading the extraction through
+model.netlist.logical_lines; every figure of spec/values.csv identical to fa30dc8's) took 2265 s
+(37.8 minutes) on the same machine: SIGNOFF PASS on signoff/kazeli.toml, SIGNOFF OPEN on
+signoff/kazeli_biquad.toml, exit 0; the spec check 1293 s (its runs 9769 s in all: tone 4238,
+response 2504, model 1521), the faults check 953 s (DR fault 1806 s, K1 fault 754 s in all),
+and the core configuration's spec check 410 s (runs 1545 s). Its runs took about half the time
+of fa30dc8's, with the same decks: the machine's speed varied by a factor of two between the two
+runs. Both miss the 25-minute aim. Its runs total about 13900 s, about 116 minutes on 2 cores at
+that speed if both stay busy.

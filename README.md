@@ -94,7 +94,8 @@ dc_gain, and a CI unit left on the dummy net fails LVS. The stretch wake-up row 
 missed at every corner. Under 30 mismatch samples at ss_hot (make mismatch-hot, outside CI)
 5 samples read THD above -60 dBc (signoff/pending). `signoff run signoff/kazeli_biquad.toml`
 ends SIGNOFF OPEN on the tool: row of signoff/pending. CI's wall time was 3885 s on 8 cores,
-against an aim of about 25 minutes (signoff/pending, ci_time; doc/design_review.rst, section 3).
+and 2265 s on the same machine for ab36df0 (same figures), against an aim of about 25 minutes
+(signoff/pending, ci_time; doc/design_review.rst, section 3).
 
 ![The drawn biquad core](doc/kazeli_biquad_layout.png)
 

@@ -199,7 +199,7 @@ integrator 1 overshoot in reset at ss_cold (11.8%), and the stretch wake-up of 2
 ## 11. Verification
 
 The figures of sections 4 to 6 come from `.ci/run` on a clean clone on 2026-12-24 (commit
-fa30dc8, 3885 s on 8 cores), which runs `signoff run` on signoff/kazeli.toml (SIGNOFF PASS) and
+fa30dc8, 3885 s on 8 cores; the run of ab36df0, 2265 s, gave the same figures), which runs `signoff run` on signoff/kazeli.toml (SIGNOFF PASS) and
 signoff/kazeli_biquad.toml (SIGNOFF OPEN on one item of signoff/pending). The model bench
 (benches/model/bench.py) runs at every corner: block runs through the corner's models and
 netlists, the model, and one whole-filter run with 200 kHz and 1 MHz at 0.5 Vppd each. Four
