@@ -226,8 +226,8 @@ that showed them; all are schematic runs (no layout exists yet).
 ## CI over its budget with the model bench
 - Failed: `.ci/run` on a clean clone took 3885 s on 8 cores (commit fa30dc8), and 2265 s for
   ab36df0 with the same figures, against an aim of about 25 minutes; every row and fault passed.
-- Cause: the model bench and the DR fault add eight whole-filter runs of 7.8 us, and runs here
-  took about twice as long as in the 1392 s run (the unchanged core configuration: 924 s
-  against 442 s).
+- Cause: the model bench and the DR fault add eight whole-filter runs of 7.8 us; in the
+  fa30dc8 run, runs also took about twice as long as in the 1392 s run (the unchanged core
+  configuration: 924 s against 442 s, and 410 s in the ab36df0 run).
 - Fix: none yet. A 5 ns time step bound and Gear integration were tried on the tone deck and
   not taken (doc/design_review.rst, section 3); open in signoff/pending (ci_time).
