@@ -48,8 +48,8 @@ compile() {
 
 compile cycle_rtl  -Pkazeli_seq_tb.N_RST="$n_rst" benches/seq/kazeli_seq_tb.sv "${rtl[@]}"
 compile cycle_gate -Pkazeli_seq_tb.N_RST="$n_rst" benches/seq/kazeli_seq_tb.sv "${gate[@]}"
-compile reset_rtl  benches/seq/kazeli_seq_reset_tb.sv "${rtl[@]}"
-compile reset_gate benches/seq/kazeli_seq_reset_tb.sv "${gate[@]}"
+compile reset_rtl  -Pkazeli_seq_reset_tb.N_RST="$n_rst" benches/seq/kazeli_seq_reset_tb.sv "${rtl[@]}"
+compile reset_gate -Pkazeli_seq_reset_tb.N_RST="$n_rst" benches/seq/kazeli_seq_reset_tb.sv "${gate[@]}"
 
 # ==============================================================================================
 # Run
@@ -104,6 +104,27 @@ for level in rtl gate; do
     grep -E '^(unknown at|wrong at|not ready)' "$out/$name.log" | sed "s/^/reset test, $level, CLK $clk: /" || true
     echo "reset test, $level, CLK $clk while stopped: $(figure checks "$out/$name.log") checks, $u unknown, $f wrong"
   done
+done
+
+# power-up with the clock running and EN low for two edges, then the sequence edge by edge
+for level in rtl gate; do
+  name="reset_${level}_running"
+  run "$name" "reset_$level" +power=running
+  u=$(figure unknowns "$out/$name.log")
+  f=$(figure failures "$out/$name.log")
+  unknowns=$((unknowns + u))
+  failures=$((failures + f))
+  grep -E '^(unknown at|wrong at|not ready)' "$out/$name.log" | sed "s/^/reset test, $level, clock running: /" || true
+  echo "reset test, $level, clock running, EN low for two edges: $(figure checks "$out/$name.log") checks, $u unknown, $f wrong"
+done
+
+# Power-up with EN already high: outside the macro's conditions (EN is its reset), so its
+# unknown outputs are printed apart and gate nothing.
+for level in rtl gate; do
+  name="reset_${level}_en_high"
+  run "$name" "reset_$level" +power=en_high
+  grep -E '^(edges 1 to|first known sequence)' "$out/$name.log" | sed "s/^/reset test, $level, EN high from power-up: /" || true
+  echo "unknowns_en_high_$level = $(figure unknowns_en_high "$out/$name.log")"
 done
 
 echo "failures = $failures"
