@@ -38,6 +38,11 @@ The macro's ports are given in the following table.
 | IBIAS | analog input | Reference current, 10 uA into the pin |
 | READY | digital output | Output valid |
 
+EN is also the macro's reset. It must be held low while VDDD ramps and for at least one CLK
+period after VDDD is within its range, because the sequencer's flops are cleared only while EN
+is low. With EN high as VDDD ramps, the sequencer starts in an undefined state and READY is not
+valid.
+
 ## 3. Operating conditions
 
 The filter is specified over the conditions in the following table. Sign-off runs them as four
@@ -191,7 +196,8 @@ The sequencer was placed and routed with the kit's stock OpenROAD flow (flow/run
 
 The sequencer's self-checking bench compares it with a reference model of its sequence, cycle
 by cycle, on the RTL and on the gate-level netlist (3736 comparisons each, no mismatch). The
-reset test finds no unknown output after power-up, with the clock stopped too.
+reset test finds no unknown output after power-up with EN low, with the clock stopped or
+running.
 
 Open items are listed in signoff/pending: THD under mismatch at ss_hot, the drawn core's
 integrator 1 overshoot in reset at ss_cold (11.8%), and the stretch wake-up of 2 us.
