@@ -21,7 +21,7 @@ Bclk   clks   0  v = v(vddd) * v(unit)
 Venu   enu    0  pwl(0 0 {ten} 0 {ten + 1n} 1)
 Ben    ens    0  v = v(vddd) * v(enu)
 
-* EN low through the ramp and one period and 30 ns after it
+* EN low through the ramp and 130 ns after it
 Rclk1  clks   clk1  50
 Ren1   ens    en1   50
 X1     clk1 en1 bias_en1 clk_en1 int_rst1 ready1 vddd 0 kazeli_seq
@@ -42,7 +42,8 @@ C24    ready2    0  20f
 .control
 option klu
 save v(vddd) v(en1) v(bias_en1) v(clk_en1) v(int_rst1) v(ready1) v(bias_en2) v(clk_en2) v(int_rst2) v(ready2)
-* The outputs are read mid-phase, where they are flat: no finer step is needed.
+* The outputs are read mid-phase, where they are flat: no finer step is needed (a 1 ns step
+* gave the same delays and edge counts at tt).
 tran 20n $&tstop
 
 * ==============================================================================================
@@ -52,7 +53,11 @@ let vfin  = v(vddd)[length(v(vddd)) - 1]
 let vh    = vfin / 2
 let vlow  = 0.2 * vfin
 let vhigh = 0.8 * vfin
+
+* reset count N_RST
 let nrst  = 4
+
+* EN rising, delays to CLK_EN and READY
 let tn = -1
 let tc = -1
 let tr = -1

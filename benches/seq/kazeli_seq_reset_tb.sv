@@ -52,12 +52,10 @@ module kazeli_seq_reset_tb #(
     // Free-running clock
     // ==========================================================================================
     // Runs from time zero in the power-up cases +power=running and +power=en_high.
-    bit free_clock = 0;
-
     initial begin
         string power;
+
         if ($value$plusargs("power=%s", power) && power != "stopped") begin
-            free_clock = 1;
             CLK = 1'b0;
             #(FIRST);
             forever begin
