@@ -5,10 +5,11 @@
 #   make netlist   xschem leaf cells -> build/netlist/NAME.spice
 #   make seq       sequencer RTL -> Yosys -> sky130_fd_sc_hd -> build/seq/kazeli_seq.spice
 #   make layout    the biquad core in Magic -> build/gds/kazeli_biquad.gds
-#   make all       all three
+#   make extract   its C-only extraction with parallel fingers merged -> build/extracted/
+#   make all       all four
 #   make setup     installs what the project uses (Debian and Python packages)
-#   make typical   every whole-filter bench at the typical corner, side by side on JOBS cores
-#                  (default: all), each in build/typical/BENCH, then one table of their figures
+#   make typical   every whole-filter bench at the typical corner through signoff sim, side by
+#                  side on JOBS cores (default: all), in build/typical; prints signoff's table
 #   make plots     the datasheet's plots (doc/*.png) from the runs in build/typical
 #   make test      the project's own tests (pytest)
 #   make check     the tests and signoff run on every configuration in signoff/ (what CI runs)
@@ -26,7 +27,7 @@ PYTHON  ?= python3
 include rtl/seq.mk
 
 .PHONY: all netlist setup typical plots test check clean
-all: netlist seq layout
+all: netlist seq layout extract
 
 netlist: $(NETLIST)
 
@@ -44,13 +45,14 @@ setup:
 	  apt-get update -qq && apt-get install -y -qq make patch rsync; fi
 	$(PYTHON) -m pip install -q numpy pytest matplotlib
 
-# One simulation thread a core: the benches share JOBS cores, and the table comes from what each
-# signoff sim printed and from its spec/values.csv. A bench that fails to run, or a row that
-# is missed, is named at the end and fails the target.
+# Every whole-filter bench once at tt, side by side on JOBS cores (one ngspice thread each), in
+# build/typical; signoff sim's log is kept beside its table (spec/table.md), which is printed.
 JOBS    ?= $(shell nproc)
 TYPICAL := tone response supply powerdown wakeup stability startup model
 typical: all
-	$(PYTHON) benches/typical.py --config signoff/kazeli.toml --out build/typical --jobs $(JOBS) $(TYPICAL)
+	set -o pipefail; signoff sim signoff/kazeli.toml $(TYPICAL) --corner tt --samples 0 -j $(JOBS) \
+	  --out build/typical 2>&1 | tee build/typical.log
+	cat build/typical/spec/table.md
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -79,6 +81,16 @@ layout:
 	@rm -f build/gds/kazeli_biquad.gds
 	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/kazeli_biquad.tcl </dev/null
 	@test -s build/gds/kazeli_biquad.gds || { echo "layout: build/gds/kazeli_biquad.gds was not written"; exit 1; }
+
+# The core as every bench simulates it: Magic's C-only extraction of the GDS, named after the
+# schematic (signoff extract, which runs the match first), with each device's parallel fingers
+# merged into one device of nf fingers and every wiring capacitor kept. Same figures, about a
+# third less run time (doc/design_review.rst, section 3).
+.PHONY: extract
+extract: layout
+	@rm -f build/extracted/kazeli_biquad.spice build/extracted/kazeli_biquad_merged.spice
+	signoff extract layout/extract.toml kazeli_biquad
+	$(PYTHON) layout/merge_fingers.py build/extracted/kazeli_biquad.spice -o build/extracted/kazeli_biquad_merged.spice
 
 # Longer runs outside CI; their results are recorded in doc/design_review.rst.
 CROSSINGS := ss_hv_cold,ff_lv_hot,ff_rc_high,ss_rc_low
@@ -116,16 +128,16 @@ build/sweep/tone_cm.sp: benches/tone.sp build/sweep/kazeli_tb_cm.spice
 	  || { echo "sweep: benches/tone.sp no longer includes benches/kazeli_tb.spice"; rm -f $@; exit 1; }
 
 sweep-amplitude: all build/sweep/tone_amplitude.sp
-	$(PYTHON) benches/typical.py --config benches/sweeps.toml --out build/sweep --jobs $(SWEEP_JOBS) \
-	  --at amplitude=$(AMPLITUDES) tone_amplitude
+	set -o pipefail; signoff sim benches/sweeps.toml tone_amplitude --corner tt --at amplitude=$(AMPLITUDES) \
+	  -j $(SWEEP_JOBS) --out build/sweep/amplitude 2>&1 | tee build/sweep/amplitude.log
 
 sweep-cm: all build/sweep/tone_cm.sp
-	$(PYTHON) benches/typical.py --config benches/sweeps.toml --out build/sweep --jobs $(SWEEP_JOBS) \
-	  --at cm_shift=$(CM_SHIFTS) tone_cm
+	set -o pipefail; signoff sim benches/sweeps.toml tone_cm --corner tt --at cm_shift=$(CM_SHIFTS) \
+	  -j $(SWEEP_JOBS) --out build/sweep/cm 2>&1 | tee build/sweep/cm.log
 
 # Datasheet plots from the runs of make typical
 plots:
-	$(PYTHON) doc/plots/wakeup_waveform.py build/typical/wakeup doc/wakeup_waveform.png
-	$(PYTHON) doc/plots/response_nominal.py build/typical/response doc/response_nominal.png
-	$(PYTHON) doc/plots/thd_amplitude.py build/typical/model/spec/model/tt/model.json doc/thd_amplitude.png \
-	  $(wildcard build/sweep/tone_amplitude.log)
+	$(PYTHON) doc/plots/wakeup_waveform.py build/typical doc/wakeup_waveform.png
+	$(PYTHON) doc/plots/response_nominal.py build/typical doc/response_nominal.png
+	$(PYTHON) doc/plots/thd_amplitude.py build/typical/spec/model/tt/model.json doc/thd_amplitude.png \
+	  $(wildcard build/sweep/amplitude)

@@ -4,10 +4,11 @@
 # ==============================================================================================
 """Plots the model's THD of the 200 kHz tone against input amplitude: MODEL_JSON PNG [SWEEP].
 
-MODEL_JSON is the parameter file that the model bench wrote at tt (build/typical/model/...);
-SWEEP, optional, is the log of `make sweep-amplitude` (build/sweep/tone_amplitude.log:
+MODEL_JSON is the parameter file that the model bench wrote at tt (build/typical/spec/model/...);
+SWEEP, optional, is the run folder of `make sweep-amplitude` (build/sweep/amplitude:
 transistors, extracted core), whose THD points are drawn beside the model's curve.
 """
+import glob
 import os
 import re
 import sys
@@ -24,18 +25,23 @@ from model.params import build_model, read_parameters  # noqa: E402
 AMPLITUDES = np.linspace(0.25, 2.4, 44)
 
 
-def sweep_points(path):
-    """(Vppd, THD dB) from the sweep's log, lines `tone_amplitude tt amplitude=A: ... thd_db=T,
-    ...`; its amplitude is a differential peak."""
-    pattern = re.compile(r"^tone_amplitude \S+ amplitude=([0-9.eE+-]+): .*\bthd_db=([0-9.eE+-]+)")
+def sweep_points(run):
+    """(Vppd, THD dB) from each run of the sweep: its folder spec/tone_amplitude/tt_amplitude_A
+    (A the differential peak) and the thd_db line that measure.py wrote to its post.log."""
+    folder = re.compile(r"_amplitude_([0-9.eE+-]+)$")
+    figure = re.compile(r"^thd_db = (\S+)\s*$")
     points = []
-    with open(path) as f:
-        for line in f:
-            m = pattern.match(line)
-            if m:
-                points.append((2 * float(m.group(1)), float(m.group(2))))
+    for log in sorted(glob.glob(os.path.join(run, "spec", "tone_amplitude", "*", "post.log"))):
+        m = folder.search(os.path.basename(os.path.dirname(log)))
+        if not m:
+            raise SystemExit(f"{log}: no amplitude in the folder's name")
+        with open(log) as f:
+            thd = [float(g.group(1)) for g in map(figure.match, f) if g]
+        if len(thd) != 1:
+            raise SystemExit(f"{log}: not one thd_db line")
+        points.append((2 * float(m.group(1)), thd[0]))
     if not points:
-        raise SystemExit(f"{path}: no tone_amplitude line with its amplitude and thd_db")
+        raise SystemExit(f"{run}: no run of tone_amplitude with a post.log")
     return sorted(points)
 
 
