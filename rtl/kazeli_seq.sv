@@ -11,14 +11,17 @@ module kazeli_seq #(
     output logic INT_RST,                     // integrator reset, active high
     output logic READY                        // output valid
 );
-    localparam int CW = (N_RST > 1) ? $clog2(N_RST) : 1;
-
-    logic           meta;                     // first synchroniser flop
-    logic [CW-1:0]  cnt;                      // reset cycles counted since CLK_EN
-    logic           last;                     // this cycle ends the reset
+    logic              meta;                  // first synchroniser flop
+    logic [N_RST-1:0]  hold;                  // CLK_EN delayed by 1 to N_RST cycles
+    logic [N_RST:0]    shifted;
 
     assign BIAS_EN = EN;                      // so the bias starts before the clock
-    assign last    = CLK_EN && (cnt == CW'(N_RST - 1));
+    assign READY   = hold[N_RST-1];
+    assign shifted = {hold, CLK_EN};
+
+    // INT_RST is READY inverted rather than a flop of its own: the two switch one gate apart,
+    // and the sequencer, simulated as kit transistors in every whole-filter run, stays small.
+    assign INT_RST = !READY;
 
     // Synchroniser of EN
     always_ff @(posedge CLK or negedge EN) begin
@@ -31,22 +34,11 @@ module kazeli_seq #(
         end
     end
 
-    // Reset cycle counter
+    // Reset count: a shift chain from CLK_EN to READY
     always_ff @(posedge CLK or negedge EN) begin
         if (!EN)
-            cnt <= '0;
-        else if (CLK_EN && !READY && !last)
-            cnt <= cnt + 1'b1;
-    end
-
-    // Reset release and READY
-    always_ff @(posedge CLK or negedge EN) begin
-        if (!EN) begin
-            READY   <= 1'b0;
-            INT_RST <= 1'b1;
-        end else if (last) begin              // same edge, each from its own flop
-            READY   <= 1'b1;
-            INT_RST <= 1'b0;
-        end
+            hold <= '0;
+        else
+            hold <= shifted[N_RST-1:0];
     end
 endmodule
