@@ -6,6 +6,7 @@ S {}
 E {}
 T {kazeli_bias: IBIAS (10 uA) into a cascoded NMOS diode; PMOS and cascode gate voltages from copies of it.} -600 -380 0 0 0.25 0.25 {}
 T {BIAS_EN low: VBN, VCN to VSS (IBIAS shunted), VBP, VCP to VDDA.} -600 -340 0 0 0.25 0.25 {}
+T {Start-up: while VCP is still near VDDA, MB17 and MB18 kick VBN and VCN up; they are off once the bias runs.} -600 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=NB1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBN}
@@ -101,6 +102,24 @@ C {devices/lab_pin.sym} -20 780 0 0 {name=l61 sig_type=std_logic lab=BIAS_EN}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l62 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l63 sig_type=std_logic lab=VDDA}
 T {power-down: VCP to VDDA} 40 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 780 0 0 {name=MB16 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 750 0 0 {name=l72 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 380 780 0 0 {name=l73 sig_type=std_logic lab=BIAS_EN}
+C {devices/lab_pin.sym} 420 810 0 0 {name=l74 sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} 420 780 0 0 {name=l75 sig_type=std_logic lab=VSS}
+T {start-up kick enable: in power-down VCP sits at VDDA and VBN at VSS, so the kick path must be cut there; L 0.5 keeps its leakage low} 440 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 780 0 0 {name=MB17 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 750 0 0 {name=l76 sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} 780 780 0 0 {name=l77 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 820 810 0 0 {name=l78 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 820 780 0 0 {name=l79 sig_type=std_logic lab=VSS}
+T {VBN kick: a follower from VCP charges the three OTAs' VBN gates (about 2.5 pF) in about 20 ns instead of 150 ns on IBIAS alone. It turns itself off as the started bias pulls VCP down: settled, VCP lies 0.14 V (ff_hot) to 0.68 V (ss_cold) below VBN. lvt for drive with its source near 0.75 V; 4/0.5 lands VBN within a few percent (2/0.5 and a standard device started the filter within 5 ns of it)} 840 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 780 0 0 {name=MB18 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 750 0 0 {name=l80 sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} 1180 780 0 0 {name=l81 sig_type=std_logic lab=VCP}
+C {devices/lab_pin.sym} 1220 810 0 0 {name=l82 sig_type=std_logic lab=VCN}
+C {devices/lab_pin.sym} 1220 780 0 0 {name=l83 sig_type=std_logic lab=VSS}
+T {VCN kick, the same follower: VCN (about 0.45 pF) comes up with VBN, so the reference cascode MB2 conducts before VBN overshoots; off when settled (VCP 0.5 V or more below VCN)} 1240 820 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -500 -250 0 0 {name=p64 lab=IBIAS}
 C {devices/ipin.sym} -500 -230 0 0 {name=p65 lab=BIAS_EN}
 C {devices/opin.sym} -500 -210 0 0 {name=p66 lab=VBN}
