@@ -231,3 +231,46 @@ that showed them; all are schematic runs (no layout exists yet).
   configuration: 924 s against 442 s, and 410 s in the ab36df0 run).
 - Fix: none yet. A 5 ns time step bound and Gear integration were tried on the tone deck and
   not taken (doc/design_review.rst, section 3); open in signoff/pending (ci_time).
+
+## Bias start-up kick: VCM bound the whole filter
+- Failed: with the VBN and VCN kick in kazeli_bias, the block bench read 197 ns at tt, but the
+  whole filter's startup deck, run by hand at tt with that netlist, read 318 ns against 388 ns.
+- Cause: VCM was within 1% only 451 ns after EN (25 kohm against its decoupling, tau about
+  88 ns). The OTAs' outputs follow VCM in reset and drag the bias lines through their
+  gate-drain capacitance while it settles.
+- Fix: the VCM kick in kazeli_vcm: 211 ns at tt.
+
+## VCM kick: a step as the kick divider opened
+- Failed: the first kick divider, switched at both rails with its mid-point tied to VCM, left
+  VCM 4.6 mV (0.5%) low as it opened, and the main divider took it back with its 88 ns time
+  constant (startup deck at tt, run by hand).
+- Cause: the two rail switches open one inverter delay apart, and the one still closed draws
+  the kick current from VCM alone meanwhile.
+- Fix: an lvt switch MKM between the kick divider and VCM opens one inverter before the rail
+  switches: VCM now moves by about 1 mV as the kick ends.
+
+## VCM kick: switches beside VCM set the wrong level
+- Failed: with the switches moved beside VCM (two lvt NMOS, the strips going to the rails), the
+  kick held VCM at 0.889 V against 0.901 V settled (tt).
+- Cause: each switch has about 1 kohm at mid-rail, and the lower one, whose source sits at the
+  lower strip's end, has the larger gate drive and so the lower resistance.
+- Fix: switches at the rails in a copy of the main divider at eight times its current, with the
+  same ratio of switch to strip resistance (0.9025 V against 0.9011 V), and MKM alone beside VCM.
+
+## Bias start-up kick: VBP pulled down with VBN
+- Failed: a third kick path from VBP into VBN, gated by VCP, made the start-up slower (237 ns at
+  tt against 211 ns), and the startup deck ended at 1.458 mA of VDDA current against 1.399 mA
+  without it.
+- Fix: not taken; the current difference was not investigated further.
+
+## Bias start-up kick: ss_cold stays the slowest corner
+- Failed: with the kicks, the whole filter starts in 315 ns at ss_cold (326 ns in the worst of
+  six mismatch samples), against 142 to 223 ns at the other corners.
+- Cause: at 1.62 V and -40 C the VCP follower lifts VCN to about 0.7 V only and lets go of it
+  as VCP falls, before VBP is low enough for MB6 to feed VCN. The reference cascode MB2 then
+  starves and IBIAS charges VBN 11% past its value. Beyond that, the OTAs' common mode in reset,
+  slewed by their CMFB, takes about 240 ns at ss_cold even with the bias lines held at their
+  final values for the first 60 ns (a diagnostic deck).
+- Fix: none taken. Kick devices of 8/0.5 and of L 0.15 gave 298 and 289 ns, hand runs at
+  ss_cold. The reset count of 2 leaves 74 ns between this start-up and the release
+  (doc/design_review.rst, 2.17).
