@@ -757,6 +757,112 @@ copy, the bench (with its reference model at 3) passed and READY came 470 ns aft
 wake-up run at tt gave t_wake_us 2.0 against 2.1 with N_RST = 4, and gain_dc 0.989. The other
 corners were not run with N_RST = 3.
 
+2.17 Start-up kicks and the reset count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bias started on IBIAS alone: 10 uA charged the three OTAs' VBN gates for about 150 ns
+before VBP, VCP and VCN moved. Two lvt followers from VCP (MB17, MB18 in kazeli_bias) now
+kick VBN and VCN up while VCP is still near VDDA, and turn off as the started bias pulls VCP
+down; MB16 cuts them in power-down. VCM then bound the whole filter (1% at 451 ns, tau about
+88 ns), so kazeli_vcm drives VCM for about 140 ns after BIAS_EN (an RC one-shot) through a
+copy of its divider at eight times the current. The table gives t_start_ns of the block
+bench (``signoff sim benches/blocks.toml bias_start --corner X``, schematic) and of the whole
+filter (``signoff sim signoff/kazeli.toml startup --corner X``, extracted), before and after.
+The whole filter's figures before the kicks are those of the last CI, except tt, which was
+rerun (387.94 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Block, before
+     - Block, with kicks
+     - Filter, before
+     - Filter, with kicks
+     - Filter, six samples, worst
+   * - tt
+     - 285.79
+     - 196.77
+     - 388
+     - 210.78
+     - 214.83
+   * - ss_cold
+     - 315.69
+     - 247.34
+     - 491
+     - 314.88
+     - 326.15
+   * - ss_hot
+     - 349.01
+     - 272.89
+     - 422
+     - 223.41
+     - 229.19
+   * - ff_hot
+     - 273.35
+     - 166.80
+     - 300
+     - 141.84
+     - 142.43
+
+The enabled operating point did not move. The block bench's bias current read 57.51, 54.70,
+56.75 and 58.96 uA at tt, ss_cold, ss_hot and ff_hot, as before, and its final bias voltages
+agree within 0.01 mV. VCM is within 1% of its value 72, 116, 110 and 59 ns after EN (433 ns at
+tt before). With the kicks, powerdown read 0.0013, 0.0005, 0.0032 and 0.109 uA, supply
+1.513 mA at tt, and stability the same phase margins as before (DM worst 74.8, 77.8, 77.5 and
+75.1 deg, CM worst 59.8, 61.8, 61.1 and 57.5 deg). The core's bench at tt
+(``signoff sim signoff/kazeli_biquad.toml core --corner tt``) read resp_1m_db 0.346 dB. The
+model bench at tt read dr_db 72.964 dB and match_1m_db 0.0468 dB with and without the kicks.
+
+After the kicks, the start-up is set by the OTAs' output common mode in reset, which their CMFB
+slews to VCM. A diagnostic deck that held all four bias lines at their final values for the
+first 60 ns still read 167 ns at tt and 241 ns at ss_cold. At ss_cold the VCN follower lets go
+of VCN before VBP can feed it, and VBN overshoots by 11% (doc/failures.md).
+
+The wake-up bench was then run with the reset count N_RST at 4, 3, 2 and 1, each in a copy of
+the tree with rtl/kazeli_seq.sv changed and ``make seq`` (``signoff sim signoff/kazeli.toml
+wakeup --corner X``, extracted, kicks in place). READY rose 600, 500, 400 and 300 ns after EN.
+The table gives t_wake_us and gain_dc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N_RST
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 4
+     - 2.1 / 0.98897
+     - 2.2 / 0.99303
+     - 2.2 / 0.98737
+     - 2.1 / 0.98672
+   * - 3
+     - 2.0 / 0.98900
+     - 2.1 / 0.99306
+     - 2.1 / 0.98740
+     - 2.0 / 0.98676
+   * - 2
+     - 2.0 / 0.98901
+     - 2.0 / 0.99306
+     - 2.0 / 0.98741
+     - 1.9 / 0.98677
+   * - 1
+     - 1.8 / 0.98901
+     - 1.9 / 0.99306
+     - 1.8 / 0.98741
+     - 1.8 / 0.98676
+
+Each step of the count moves the response by one sample and leaves gain_dc within 5e-5, so the
+integrators leave reset in the same state. After the release, the filter's own step response
+takes 15 samples, and its 15th sample lies between -0.96% and -1.03% of the settled value in
+every run (-0.997% at tt and -1.015% at ss_cold with N_RST = 4). The tenth of a microsecond between tt
+and the slow corners comes from that sample, not from the bias. N_RST = 2 meets the 2 us
+stretch row at every corner and releases the integrators 400 ns after EN, 74 ns after the
+slowest mismatch sample of the bias start-up (326 ns at ss_cold) and 284 ns or more after VCM
+is within 1%. N_RST = 1 gives 1.8 to 1.9 us, but its release at 300 ns comes before the bias
+lines and the OTAs' common mode have settled at ss_cold, so it is not taken.
+
 3. CI budget
 ------------
 

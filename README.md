@@ -77,7 +77,7 @@ wire loads (schematic). Mismatch rows: six fixed-seed samples at tt.
 | Analog supply, power-down | <= 2 uA | 0.0013 | 0.0005 | 0.0031 | 0.108 | extracted, powerdown |
 | Wake-up to 1%, DC input | <= 3 us (stretch 2) | 2.1 | 2.2 | 2.2 | 2.1 | extracted, wakeup |
 | Settled output over the DC input, with its sign (project row dc_gain) | 0.95 to 1.05 | 0.989 | 0.993 | 0.987 | 0.987 | extracted, wakeup |
-| Bias start-up (mismatch worst 398 ns at tt) | <= 1000 ns | 388 | 491 | 422 | 300 | extracted, startup |
+| Bias start-up (mismatch worst 215 ns at tt; `signoff sim`, start-up kicks) | <= 1000 ns | 211 | 315 | 223 | 142 | extracted, startup |
 | DM phase margin, worst OTA and state | >= 60 deg | 74.8 | 77.8 | 77.5 | 75.1 | schematic, stability |
 | CM phase margin, worst OTA and state | >= 45 deg | 59.7 | 61.8 | 61.1 | 57.5 | schematic, stability |
 | Output offset, no trim (reported) | none | 3 sigma about the mean: -22.3 to +23.2 mV | | | | extracted, tone |
@@ -91,9 +91,11 @@ The drawn core alone (`signoff run signoff/kazeli_biquad.toml`, same CI run) is 
 +0.346, +0.289, +0.310 and +0.374 dB at tt, ss_cold, ss_hot and ff_hot against the quantized
 +0.309 dB. Both planted faults are caught: the K1 phase swap, rebuilt into the layout, fails
 dc_gain, and a CI unit left on the dummy net fails LVS. The stretch wake-up row (2 us) is
-missed at every corner. Under 30 mismatch samples at ss_hot (make mismatch-hot, outside CI)
-5 samples read THD above -60 dBc (signoff/pending). `signoff run signoff/kazeli_biquad.toml`
-ends SIGNOFF OPEN on the tool: row of signoff/pending. CI's wall time was 3885 s on 8 cores,
+missed at every corner with the reset count N_RST = 4; with 2, run in a copy, it reads 2.0 us
+at tt, ss_cold and ss_hot and 1.9 us at ff_hot (doc/design_review.rst, 2.17). Under 30
+mismatch samples at ss_hot (make mismatch-hot, outside CI) 5 samples read THD above -60 dBc
+(signoff/pending). `signoff run signoff/kazeli_biquad.toml` ends SIGNOFF OPEN on the tool: row
+of signoff/pending. CI's wall time was 3885 s on 8 cores,
 and 2265 s on the same machine for ab36df0 (same figures), against an aim of about 25 minutes
 (signoff/pending, ci_time; doc/design_review.rst, section 3).
 

@@ -71,12 +71,14 @@ with estimated wire loads, because the flat extraction does not keep the loop-br
 | Supply current, power-down, clock stopped | <= 2 uA | 0.0013 | 0.0005 | 0.0031 | 0.108 | extracted, powerdown |
 | Wake-up to 1% of the settled output | <= 3 us (stretch 2) | 2.1 | 2.2 | 2.2 | 2.1 | extracted, wakeup |
 | Settled output over a DC input | 0.95 to 1.05 | 0.989 | 0.993 | 0.987 | 0.987 | extracted, wakeup |
-| Bias start-up from EN | <= 1000 ns | 388 | 491 | 422 | 300 | extracted, startup |
+| Bias start-up from EN | <= 1000 ns | 211 | 315 | 223 | 142 | extracted, startup |
 | Phase margin, worst OTA and held state | >= 60 deg | 74.8 | 77.8 | 77.5 | 75.1 | schematic, stability |
 | CM phase margin, worst OTA and held state | >= 45 deg | 59.7 | 61.8 | 61.1 | 57.5 | schematic, stability |
 
 Under six fixed-seed mismatch samples at tt, the gain stays within -0.091 dB and the THD at
--71.84 dBc or below (extracted, tone). Thirty samples at ss_hot, run outside CI with `make
+-71.84 dBc or below (extracted, tone). The bias start-up row was measured with `signoff sim` after the
+start-up kicks of the bias and VCM were added (doc/design_review.rst, 2.17), and reads 215 ns in
+the worst of six mismatch samples at tt. Thirty samples at ss_hot, run outside CI with `make
 mismatch-hot`, gave THD from -63.43 to -56.42 dBc, with 5 samples above -60 dBc (section 10).
 
 ## 5. Frequency response
@@ -150,9 +152,25 @@ its settled value 2.1 to 2.2 us after EN (section 4).
 ![Wake-up waveform](wakeup_waveform.png)
 
 The plot shows the wakeup bench at tt (extracted core) with a 0.5 V differential DC input
-(doc/plots/wakeup_waveform.py). With a reset count of 3 instead of 4 (N_RST in
-rtl/kazeli_seq.sv), one wake-up run at tt read 2.0 us, on the 2 us stretch limit; the other
-corners were not run with it, and the product keeps N_RST = 4.
+(doc/plots/wakeup_waveform.py). At start-up the bias is kicked by two followers from VCP that
+turn off once it runs, and VCM is driven for about 140 ns through a copy of its divider at eight
+times the current. Bias and VCM are then within 1% of their values 142 to 315 ns and 59 to
+116 ns after EN, well before the release. The wake-up time is the release plus the filter's own
+15 samples. The following table gives it for each reset count (N_RST in rtl/kazeli_seq.sv),
+the counts other than 4 run in a copy of the design. The product keeps N_RST = 4 until the sequencer's own
+benches are rerun at a new count.
+
+| N_RST | READY after EN (wakeup bench) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| 4 | 600 ns | 2.1 us | 2.2 us | 2.2 us | 2.1 us |
+| 3 | 500 ns | 2.0 us | 2.1 us | 2.1 us | 2.0 us |
+| 2 | 400 ns | 2.0 us | 2.0 us | 2.0 us | 1.9 us |
+| 1 | 300 ns | 1.8 us | 1.9 us | 1.8 us | 1.8 us |
+
+The settled output over the DC input is the same for every count within 5e-5. A count of 2
+meets the 2 us stretch row at every corner and releases the integrators at least 74 ns after
+the bias has settled. A count of 1 releases them before the bias and the OTAs' common mode have
+settled at ss_cold.
 
 ## 8. ADC interface
 
