@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 820 750 0 0 {name=l76 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 780 780 0 0 {name=l77 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 820 810 0 0 {name=l78 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {VBN kick: a follower from VCP charges the three OTAs' VBN gates (about 2.5 pF) in about 20 ns instead of 150 ns on IBIAS alone. It turns itself off as the started bias pulls VCP down: settled, VCP lies 0.14 V (ff_hot) to 0.68 V (ss_cold) below VBN. lvt for drive with its source near 0.75 V; 4/0.5 lands VBN within a few percent (2/0.5 and a standard device started the filter within 5 ns of it)} 840 820 0 0 0.2 0.2 {}
+T {VBN kick, lvt 4/0.5: a follower from VCP charges the OTAs' VBN gates (about 2.5 pF) in about 20 ns; it is off once the started bias pulls VCP 0.14 V (ff_hot) to 0.68 V (ss_cold) below VBN} 840 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 780 0 0 {name=MB18 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l80 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l81 sig_type=std_logic lab=VCP}

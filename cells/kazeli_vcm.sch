@@ -7,10 +7,11 @@ E {}
 T {kazeli_vcm: VCM = VDDA/2 for switch plates, CMFB and the pin.
 Two equal res_high_po_0p35 strips (about 50 kohm each) between switches: the ratio, not the
 sheet resistance, sets VCM, so it tracks VDDA at every corner. About 18 uA at tt (budget 20 uA).
-Power-down (BIAS_EN low): both switches open and VCM is pulled to VSS, so nothing floats.
+Power-down (BIAS_EN low): both switches open and VCM is pulled to VSS. Only the idle kick
+strips float, and they reach no gate.
 Decoupling 3.2 pF against a 25 kohm source: tau about 80 ns.
-Start-up: for about 140 ns after BIAS_EN rises, a copy of the divider at eight times the current
-drives VCM (tau about 12 ns), then opens; MKM floats the copy's node kick_mid from then on.
+Start-up: for about 140 ns after BIAS_EN rises, a copy of the divider at about eight times
+the current drives VCM (tau about 12 ns), then MKM and the copy's switches open.
 The differential charge of the switched capacitors on VCM cancels between the P and N halves;
 the decoupling takes what is left.} -200 -420 0 0 0.25 0.25 {}
 C {devices/ipin.sym} -200 -220 0 0 {name=p1 lab=BIAS_EN}
@@ -147,7 +148,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 1600 0 0 {name=RKT W=2.8 L=44 model=res_hig
 C {devices/lab_pin.sym} 400 1570 0 0 {name=p87 lab=kick_top}
 C {devices/lab_pin.sym} 400 1630 0 0 {name=p88 lab=kick_mid}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=p89 lab=VSS}
-T {kick strip 2.8 x 44: eight 0.35 strips wide (about 6 kohm)} 440 1580 0 0 0.2 0.2 {}
+T {kick strip 2.8 x 44, eight 0.35 strips wide: about 5.2 kohm against 44.7 kohm for RT} 440 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 1600 0 0 {name=RKB W=2.8 L=44 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1570 0 0 {name=p90 lab=kick_mid}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=p91 lab=kick_bot}

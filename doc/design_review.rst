@@ -765,7 +765,7 @@ before VBP, VCP and VCN moved. Two lvt followers from VCP (MB17, MB18 in kazeli_
 kick VBN and VCN up while VCP is still near VDDA, and turn off as the started bias pulls VCP
 down; MB16 cuts them in power-down. VCM then bound the whole filter (1% at 451 ns, tau about
 88 ns), so kazeli_vcm drives VCM for about 140 ns after BIAS_EN (an RC one-shot) through a
-copy of its divider at eight times the current. The table gives t_start_ns of the block
+copy of its divider at about eight times the current. The table gives t_start_ns of the block
 bench (``signoff sim benches/blocks.toml bias_start --corner X``, schematic) and of the whole
 filter (``signoff sim signoff/kazeli.toml startup --corner X``, extracted), before and after.
 The whole filter's figures before the kicks are those of the last CI, except tt, which was

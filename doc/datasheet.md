@@ -153,8 +153,8 @@ its settled value 2.1 to 2.2 us after EN (section 4).
 
 The plot shows the wakeup bench at tt (extracted core) with a 0.5 V differential DC input
 (doc/plots/wakeup_waveform.py). At start-up the bias is kicked by two followers from VCP that
-turn off once it runs, and VCM is driven for about 140 ns through a copy of its divider at eight
-times the current. Bias and VCM are then within 1% of their values 142 to 315 ns and 59 to
+turn off once it runs, and VCM is driven for about 140 ns through a copy of its divider at about
+eight times the current. Bias and VCM are then within 1% of their values 142 to 315 ns and 59 to
 116 ns after EN, well before the release. The wake-up time is the release plus the filter's own
 15 samples. The following table gives it for each reset count (N_RST in rtl/kazeli_seq.sv),
 the counts other than 4 run in a copy of the design. The product keeps N_RST = 4 until the sequencer's own

@@ -254,8 +254,8 @@ that showed them; all are schematic runs (no layout exists yet).
   kick held VCM at 0.889 V against 0.901 V settled (tt).
 - Cause: each switch has about 1 kohm at mid-rail, and the lower one, whose source sits at the
   lower strip's end, has the larger gate drive and so the lower resistance.
-- Fix: switches at the rails in a copy of the main divider at eight times its current, with the
-  same ratio of switch to strip resistance (0.9025 V against 0.9011 V), and MKM alone beside VCM.
+- Fix: switches at the rails in a copy of the main divider at about eight times its current, with
+  nearly the same ratio of switch to strip resistance (0.9025 V against 0.9011 V), and MKM alone beside VCM.
 
 ## Bias start-up kick: VBP pulled down with VBN
 - Failed: a third kick path from VBP into VBN, gated by VCP, made the start-up slower (237 ns at
