@@ -28,7 +28,7 @@ XTB VDDA VDDD 0 INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN kazeli_tb
 set wr_singlescale
 set wr_vecnames
 option klu
-tran 2n 9.9u
+tran 2n 9.7u
 let adcp = v(adcp) - v(xtb.xadc.botp)
 let adcn = v(adcn) - v(xtb.xadc.botn)
 * the ADC tracks while both of its switches are closed

@@ -55,7 +55,7 @@ let vlow  = 0.2 * vfin
 let vhigh = 0.8 * vfin
 
 * reset count N_RST
-let nrst  = 4
+let nrst  = 2
 
 * EN rising, delays to CLK_EN and READY
 let tn = -1

@@ -2,9 +2,9 @@ Kazeli tone: gain, THD and offset at 200 kHz, 1 Vppd, whole filter on transistor
 * ==============================================================================================
 * tone.sp                gain and THD at 200 kHz, 1 Vppd
 * ==============================================================================================
-* EN rises at 100 ns with the clock running; READY about 0.7 us later. The window is one
-* coherent period of 200 kHz, 50 samples, from 40 samples after READY (design review R8): the
-* run ends at 9.9 us. benches/measure.py takes the filter's figures from the voltage across
+* EN rises at 100 ns with the clock running; READY about 0.4 us later. The window is one
+* coherent period of 200 kHz, 50 samples, from 40 samples after READY (design review R8), and
+* ends near 9.5 us: the run ends at 9.7 us. benches/measure.py takes the filter's figures from the voltage across
 * the ADC's 1 pF at the end of its track and the bench ADC's own THD from its held sample.
 * The time step is bounded at 2 ns: against 1 ns, thd_db moved by +0.08 dB at tt and -0.06 dB
 * at ss_hot and gain_db by under 0.001 dB, for 18% less run time.
@@ -19,7 +19,7 @@ XTB VDDA VDDD 0 INP INN OUTP OUTN CLK EN IBIAS ADCP ADCN kazeli_tb fin=200k amp=
 set wr_singlescale
 set wr_vecnames
 option klu
-tran 2n 9.9u
+tran 2n 9.7u
 let adcp = v(adcp) - v(xtb.xadc.botp)
 let adcn = v(adcn) - v(xtb.xadc.botn)
 * the ADC tracks while both of its switches are closed

@@ -2,7 +2,7 @@
 // kazeli_seq.sv          wake-up sequencer of the Kazeli filter
 // =============================================================================================
 module kazeli_seq #(
-    parameter int N_RST = 4                   // integrator reset cycles after CLK_EN, >= 1
+    parameter int N_RST = 2                   // integrator reset cycles after CLK_EN, >= 1
 ) (
     input  logic CLK,                         // bench clock, 10 MHz
     input  logic EN,                          // enable, active high; low resets all at once

@@ -4,7 +4,7 @@ Kazeli model bench: whole filter, 200 kHz and 1 MHz in one run
 * ==============================================================================================
 * The whole filter with the extracted core, as benches/response.sp runs it, with two tones of
 * 0.5 Vppd each in one coherent 50-sample window (1 and 5 periods). The window starts 20
-* samples after READY (about 2.7 us) and ends near 7.7 us.
+* samples after READY (about 2.6 us) and ends near 7.5 us.
 .include $ROOT/spice/kazeli_top.spice
 .include $ROOT/benches/kazeli_tb.spice
 
@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 set num_threads=1
 option klu
-tran 2n 7.8u
+tran 2n 7.6u
 let adcp = v(adcp) - v(xtb.xadc.botp)
 let adcn = v(adcn) - v(xtb.xadc.botn)
 * the ADC tracks while both of its switches are closed

@@ -4,7 +4,7 @@
 `timescale 1ns / 1ps
 
 module kazeli_seq_reset_tb #(
-    parameter int N_RST = 4                   // the specified count, not read from the design
+    parameter int N_RST = 2                   // the specified count, not read from the design
 );
     localparam real PERIOD  = 100.0;          // 10 MHz
     localparam real FIRST   = 50.0;           // first rising edge of a free-running CLK

@@ -7,7 +7,7 @@ cd "$(dirname "$0")/../.."
 
 # Options
 out="${SIGNOFF_DIR:-build/seq_bench}"
-n_rst=4
+n_rst=2
 while [ $# -gt 0 ]; do
   case "$1" in
     --out)   out="$2"; shift 2 ;;
