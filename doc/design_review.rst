@@ -7,7 +7,8 @@ Kazeli design review
 The plan was reviewed three times before design work: before the first circuit (R1 to R10, with
 a second reading that found case S1), after the first whole filter on transistors (R11 to R16),
 and for the drawn core and for the model, logic and datasheet (R17 to R26). Two more cases, C1
-and C2, were found in the runs of the extracted core. The table below gives each finding with
+and C2, were found in the runs of the extracted core. The built specification and the plan
+beyond it were reviewed once more (R27 to R35). The table below gives each finding with
 its failing case, severity, fix and the test or run that covers it. "CI" is a row or check of
 ``signoff run`` that ``.ci/run`` runs at every corner; a recorded run was made once with the
 command given, and its figures are in section 2. Figures say whether they come from the
@@ -217,6 +218,64 @@ schematic or from the extracted core.
      - high
      - Explicit die (60 by 60 um) and core area, the 5% derate in the SDC, CORNERS = slow fast.
      - Rows seq_setup, seq_hold and seq_route in CI (flow/run.sh); 2.16.
+   * - R27
+     - Integrator 1 swings to +/-0.34 V a side on the OTA's gain knee: 47.8 dB at ss_hot against
+       the 63 dB budget; 5 of 30 mismatch samples above -60 dBc.
+     - high
+     - Open: more headroom in the OTA's output stack and a cascode bias that tracks over
+       temperature, the next step of the plan (robust drawn core, part 1).
+     - Open in signoff/pending (thd_mismatch_hot); ``make mismatch-hot`` (2.9).
+   * - R28
+     - The locked phase-margin rows are judged on a schematic network with a tenth of the drawn
+       virtual-ground load.
+     - high
+     - Open: loops broken at the OTA's input gates on the extraction (robust drawn core,
+       part 2).
+     - Open in signoff/pending (reset_loop_extracted); core bench in CI (2.8).
+   * - R29
+     - The drawn input pair's dummies load FN alone (six diffusion columns against three).
+     - medium
+     - Open: dummies to VSS and TAIL, equal diffusion on FP and FN (robust drawn core, part 1).
+     - Tone offset and core bench overshoots in CI, to be recorded before and after the fix.
+   * - R30
+     - With EN high as VDDD ramps the sequencer's flops start in any state: READY can rise
+       before the integrators are reset.
+     - high
+     - EN is the macro's reset (datasheet, section 2): low while VDDD ramps and one CLK period
+       after. The sequencer is now a shift chain with INT_RST as READY inverted, which also
+       flushes an unknown start to the ready state within N_RST + 2 edges.
+     - Reset bench cases with the clock running, on the RTL and the gate level (rows seq_bench
+       and seq_reset); benches/seq_power.sp on kit transistors, VDDD ramped (row seq_power,
+       every corner); the EN-high case printed (2.18).
+   * - R31
+     - The narrow mode cannot wake up within 3 us (poles at 0.853).
+     - high
+     - Answered by the second corner's plan: its own 4 us row and a 6.5 us run.
+     - The second corner's combined wake-up and mode-change run, when built.
+   * - R32
+     - The narrow rows at every corner would cost more than the economy target.
+     - high
+     - Answered by the second corner's plan: one combined run a corner, the narrow tone and
+       response at ss_hot and ff_hot in CI.
+     - CI's processor time with the second corner, when built.
+   * - R33
+     - One CI costs 11,036 processor-seconds; on 2 cores it took 155 minutes.
+     - high
+     - The drawn core simulated with parallel fingers merged, the sequencer cut from 231 to
+       121 kit transistors, the K1 and VCN faults aimed at one-corner rows, runs ending 0.2 us
+       earlier; each cut measured alone (2.19).
+     - CI's processor time and wall time on 8 and on 2 cores, clean clone (section 3).
+   * - R34
+     - ``make typical`` re-judged signoff's printed lines with a parser of its own.
+     - medium
+     - ``make typical`` and the sweeps call ``signoff sim`` and print its own table;
+       benches/typical.py and its tests are gone.
+     - The newcomer's ``make setup && make typical`` on a clean clone (README).
+   * - R35
+     - The core row's pending reason blamed the tool for documented behaviour.
+     - low
+     - The reason says that the bias, VCM and clock generator of the core bench are not drawn.
+     - signoff/pending; the row in CI once those blocks are drawn.
 
 2. Recorded runs
 ----------------
