@@ -922,6 +922,77 @@ slowest mismatch sample of the bias start-up (326 ns at ss_cold) and 284 ns or m
 is within 1%. N_RST = 1 gives 1.8 to 1.9 us, but its release at 300 ns comes before the bias
 lines and the OTAs' common mode have settled at ss_cold, so it is not taken.
 
+2.18 R30: the sequencer at power-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+EN is the macro's reset: it must be low while VDDD ramps and for at least one CLK period after
+(datasheet, section 2). The reset bench (benches/seq/kazeli_seq_reset_tb.sv) gained a case with
+the clock running from time zero and EN low for two edges, checked every half cycle on the RTL
+and on the gate-level netlist (into the figures of rows seq_bench and seq_reset), and a case with
+EN high from time zero, printed apart as unknowns_en_high_rtl and unknowns_en_high_gate, which
+gate nothing. benches/seq_power.sp runs the sequencer as kit transistors with VDDD ramped from
+0 V over 10 us and the clock following it: one copy with EN low until 130 ns after the ramp
+(row seq_power, wrong_outputs, every corner in CI), one with EN tied to VDDD (printed).
+
+With the first sequencer (six flops, a counter), ``signoff sim signoff/kazeli.toml seq_power
+--corner X`` gave wrong_outputs 0 at the four corners, CLK_EN 170 ns and READY 570 ns after EN.
+With EN tied high READY rose during the ramp, at VDDD of 0.60 to 1.04 V, and a forced Icarus
+start with READY high and the count short stayed there for 20 edges: READY high while the
+integrators were held reset. The sequencer is now a shift chain from CLK_EN to READY with
+INT_RST as READY inverted (2.19), which takes any start to the ready state within N_RST + 2
+edges with EN high; EN low is still needed for a reset of the integrators at power-up. The
+figures of the present design are those of the CI run in section 3.
+
+2.19 R33: the cuts of CI's cost, each measured alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each cut was run against the design without it, side by side on the same machine, with its
+effect on the figures given below and whether it was taken. Times are ngspice's processor time
+(``/usr/bin/time``) or a run folder's first to last file.
+
+- The drawn core as simulated. Magic extracts each finger as a device: 402 MOS in the core
+  against 154 in its schematic. ``make extract`` writes Magic's C-only extraction (``signoff
+  extract`` of layout/extract.toml, which names nets after the schematic) with every device's
+  parallel fingers merged into one device of nf fingers (layout/merge_fingers.py, 158 devices),
+  every one of its 1233 wiring capacitors kept; the configurations give it as ``extracted``,
+  which signoff holds to the schematic (netgen: circuits match uniquely) and to Magic's
+  capacitance. Every whole-filter bench at tt (``signoff sim signoff/kazeli.toml tone response
+  supply powerdown wakeup stability startup model --corner tt --samples 0 -j 4``) with the
+  extraction as drawn and as merged, both sets at once: 1795 s against 1245 s of processor time
+  (tone 319 against 220 s, response 321 against 204 s, model 380 against 284 s). Every figure
+  agreed within 1e-5 of its unit except thd_db -71.768 against -71.885 dBc, thd_adc_db -65.579
+  against -65.606 dBc, ipd_ua 0.0013 against 0.0011 uA and t_start_ns 387.9 against 405.6 ns
+  (each far inside its limit); dr_db 72.964 dB and match_1m_db 0.0468 dB in both. The core
+  bench at tt read resp_1m_db 0.3456 dB and the same overshoots (ov_v1_rst_pct 2.1202) in
+  92 s. A run of the same tone deck with every wiring capacitor removed took the same time
+  (50.9 against 51.3 s over 3 us): the fingers, not the capacitors, cost the time. Taken.
+- The sequencer. A 3 us tone run at tt took 30.8 s with the sequencer's 231 kit transistors
+  replaced by sources (a profile, not a design) against about 51 s: the logic was 40% of every
+  whole-filter run. rtl/kazeli_seq.sv is now a shift chain (the same sequence, checked by the
+  sequencer's benches) with INT_RST as READY inverted: 177 transistors at N_RST = 4 and 121 at
+  N_RST = 2. The tone deck at tt with 177 against 231 took 199 against 213 s side by side, with
+  thd_db -71.831 against -71.885 dBc, gain_db -0.090262 against -0.090245 dB and offset_mv
+  1.0254 against 1.0267; the wakeup bench read the same t_wake_us and gain_dc. Taken.
+- The faults' reruns. A [[fault]] reruns its row at the row's corners. The VCN fault is aimed at
+  the project row dr_ss_hot (model.dr_db at ss_hot, where the fault costs most: 57.63 against
+  70.51 dB in 2.15) and the K1 fault at dc_gain_tt; the locked dr and the project row dc_gain
+  keep every corner in the spec check. That is one model bench and one wake-up run in place of
+  four each. With the K1 patch and ``make extract`` in a copy of the tree, the wakeup bench at
+  tt read gain_dc -0.983. Taken.
+- The tone and response runs' start. The windows still start 40 samples after READY (R8);
+  READY comes 0.2 us earlier with N_RST = 2 (2.17), so the tone and response runs end at
+  9.7 us instead of 9.9 us and the model's two-tone run at 7.6 us instead of 7.8 us. Taken.
+- The core bench's held states at a 2 ns step ceiling instead of 0.5 ns: 85 against 92 s at
+  tt, with ov_v1_p1_pct 1.399 against 0.336, ov_v1_p2_pct 1.376 against 0.321 and
+  ov_v1_rst_pct 2.352 against 2.120: the overshoot of a 1 ns current step is misread. Not taken.
+- ngspice's device bypass (``option bypass=1``) in the tone deck: 135 against 164 s at tt, with
+  thd_db -62.91 against -71.88 dBc and gain_db -0.0847 against -0.0902 dB. Not taken.
+- The model bench's OTA swing curve (benches/model/ota_dc.sp, 72 s a corner) needs gmin
+  stepping at every point of its DC sweep (1800 iterations a point), whatever the step (1 mV
+  or 10 mV). itl2 = 200 (113 s), rshunt = 1e12 and gmin = 1e-10 (57 s each) gave nothing; a
+  servo gain of 50 or 5 in place of 5000 took 37 and 33 s, sampling the curve at other output
+  levels. Not taken: CI fits without it, and the model's figures were not rerun with it.
+
 3. CI budget
 ------------
 

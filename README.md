@@ -31,14 +31,14 @@ listed in `signoff/pending`.
 |---|---|---|
 | kazeli_top | spice/kazeli_top.spice | the macro: ports VDDA VDDD VSS INP INN OUTP OUTN VCM CLK EN IBIAS READY |
 | kazeli_sec1 | spice/kazeli_sec1.spice | first-order bilinear section, K = 0.5, -1, 1 (4, 8, 8 units) |
-| kazeli_biquad | spice/kazeli_biquad.spice, layout/kazeli_biquad.tcl | Fleischer-Laker biquad, K1..K6 = 6, 0, 1, 6, 6, 7 units; device-only LVS schematic and its drawing |
+| kazeli_biquad | spice/kazeli_biquad.spice, layout/kazeli_biquad.tcl | Fleischer-Laker biquad, K1..K6 = 6, 0, 1, 6, 6, 7 units; device-only LVS schematic and its drawing, simulated as its C-only extraction with parallel fingers merged (layout/merge_fingers.py) |
 | unit arrays | spice/kazeli_caps.spice, spice/kazeli_sec1.spice | one cap_mim_m3_1 instance a unit; the first-order section's own units carry a 4 fF bottom-plate wire load |
 | kazeli_ota | cells/kazeli_ota.sch | folded cascode, lvt input pair, DDA common-mode feedback |
 | kazeli_tg | cells/kazeli_tg.sch | lvt transmission gate, every switch |
-| kazeli_bias | cells/kazeli_bias.sch | cascoded mirrors from the 10 uA IBIAS (bias unit about 13.3 uA), power-down |
-| kazeli_vcm | cells/kazeli_vcm.sch | VDDA/2 divider with decoupling, off in power-down |
+| kazeli_bias | cells/kazeli_bias.sch | cascoded mirrors from the 10 uA IBIAS (bias unit about 13.3 uA), power-down, a start-up kick that turns itself off |
+| kazeli_vcm | cells/kazeli_vcm.sch | VDDA/2 divider with decoupling, off in power-down, driven harder for about 140 ns after enable |
 | kazeli_clkgen | cells/kazeli_clkgen.sch | two-phase non-overlapping clock with early phases; all phases low when disabled |
-| kazeli_seq | rtl/kazeli_seq.sv | wake-up sequencer, synthesised to sky130_fd_sc_hd (rtl/synth.tcl, rtl/seq2spice.py) and simulated as the kit's transistor cells on VDDD |
+| kazeli_seq | rtl/kazeli_seq.sv | wake-up sequencer (a two-flop synchroniser and a shift chain of N_RST = 2 stages), synthesised to sky130_fd_sc_hd (rtl/synth.tcl, rtl/seq2spice.py) and simulated as the kit's transistor cells on VDDD |
 | model | model/, benches/model/ | the sampled-data model (charge equations per phase, OTA swing curves, settling, injection, the section's lag, a kT/C and OTA noise estimate) and its bench, which fills it from block runs at each corner and compares it with the whole filter |
 | sequencer checks | benches/seq/, flow/ | Icarus benches on the RTL and gate level; the kit's stock OpenROAD flow (slow and fast corners, 5% derate) |
 
@@ -52,7 +52,8 @@ listed in `signoff/pending`.
   1 pF kick; the response is run at both ends (rows response_1m and response_late). A track
   closing 42 ns after CLK falls gives -2.89 dB at 1 MHz at ss_hot (outside -2.85 dB), see
   doc/design_review.rst (2.2).
-- EN high wakes the macro; READY rises about 0.6 us later, after the integrators' reset.
+- EN high wakes the macro; READY rises about 0.4 us later, after the integrators' reset. EN is
+  also the macro's reset: it must be low while VDDD ramps and for at least one CLK period after.
   IBIAS sinks 10 uA.
 
 ## Results
@@ -112,14 +113,14 @@ Set up and run the whole filter at the typical corner (every whole-filter bench,
 
     make setup && make typical
 
-`make typical` runs the benches side by side, one simulation a core on `JOBS` cores (default:
-all of them; `make typical JOBS=3` took 704 s on 2026-12-24, most of it the response bench's two
-runs at the early and late track ends), each in its own folder `build/typical/BENCH`. It prints
-a line as each bench starts and ends, with its wall time, and then one table of every figure
-printed, with the limit and verdict of each row that judges it. A bench that fails to run, or
-a row that is missed, is named at the end and fails the target; the stretch wake-up row is
-shown as missed (stretch) and fails nothing. `make plots` then draws the wake-up waveform and
-the response against the quantized nominal into doc/ from those runs.
+`make typical` builds everything and runs `signoff sim signoff/kazeli.toml` on every
+whole-filter bench at tt, side by side on `JOBS` cores (default: all of them), without the
+mismatch samples. signoff's own output is shown as it runs and kept in build/typical.log, and
+its table of every row at tt (build/typical/spec/table.md) is printed at the end; the runs are
+in build/typical/spec/BENCH/tt. On a clean clone with an empty HOME, `make setup && make
+typical` took 204 s on 8 cores on 2026-12-25 (774 processor-seconds), exit 0. `make plots` then
+draws the wake-up waveform and the response against the quantized nominal into doc/ from those
+runs.
 
 Set up and run the tests and the sign-off (what `.ci/run` runs):
 
@@ -128,10 +129,12 @@ Set up and run the tests and the sign-off (what `.ci/run` runs):
 `make check` runs the project's own tests (`make test`, pytest) and `signoff run` on every
 configuration in `signoff/`, then prints `signoff/pending`. One bench at one corner while
 working: `signoff sim signoff/kazeli.toml BENCH --corner tt`. `make layout` draws the core
-into build/gds/kazeli_biquad.gds; `make mismatch-hot` (30 mismatch samples at ss_hot) and
+into build/gds/kazeli_biquad.gds and `make extract` writes the netlist that every bench
+simulates (build/extracted/kazeli_biquad_merged.spice); `make mismatch-hot` (30 mismatch samples at ss_hot) and
 `make crossings` (the corner crossings) are longer runs outside CI, as are `make
 sweep-amplitude` (the tone bench from 0.5 to 1.7 Vppd) and `make sweep-cm` (the input common
-mode at VDDA/2 and 0.2 V either side), three simulations at a time (`SWEEP_JOBS`). Block
+mode at VDDA/2 and 0.2 V either side), through `signoff sim --at`, three simulations at a time
+(`SWEEP_JOBS`). Block
 benches and the design review's runs: `benches/blocks.toml` and `benches/review.toml`
 (doc/design_review.rst gives the commands and the recorded figures).
 

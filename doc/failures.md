@@ -274,3 +274,20 @@ that showed them; all are schematic runs (no layout exists yet).
 - Fix: none taken. Kick devices of 8/0.5 and of L 0.15 gave 298 and 289 ns, hand runs at
   ss_cold. The reset count of 2 leaves 74 ns between this start-up and the release
   (doc/design_review.rst, 2.17).
+
+## CI over a 2-core machine's limit
+- Failed: one `.ci/run` of d2d574c cost 11,036 processor-seconds on 8 cores, and 155 minutes
+  under `taskset -c 0,1`, against 120.
+- Cause: every whole-filter run simulated the drawn core finger by finger (402 MOS against 154
+  in the schematic) and the sequencer as 231 kit transistors, 40% of each run's time; the K1 and
+  VCN faults reran a wake-up and a model bench at all four corners.
+- Fix: the core simulated with parallel fingers merged (make extract), the sequencer as a shift
+  chain of 121 kit transistors, the two faults aimed at one-corner rows, the runs ending 0.2 us
+  earlier (doc/design_review.rst, 2.19 and section 3).
+
+## Device bypass in ngspice: THD misread
+- Failed: `option bypass=1` in the tone deck cut the run at tt from 164 to 135 s and read THD
+  -62.9 dBc against -71.9 dBc.
+- Cause: not investigated. Bypass reuses a device's last evaluation while its voltages move
+  less than the tolerances, which is the likely error at harmonics 70 dB below a 0.5 V tone.
+- Fix: not used.
