@@ -92,30 +92,29 @@ for level in rtl gate; do
   echo "cycle bench, $level: $(figure checks "$out/cycle_$level.log") checks, $f mismatches"
 done
 
+# a reset run's unknowns and failures, added to the totals and reported
+tally() {
+  local name="$1" label="$2" u f
+  u=$(figure unknowns "$out/$name.log")
+  f=$(figure failures "$out/$name.log")
+  unknowns=$((unknowns + u))
+  failures=$((failures + f))
+  grep -E '^(unknown at|wrong at|not ready)' "$out/$name.log" | sed "s/^/reset test, $label: /" || true
+  echo "reset test, $label: $(figure checks "$out/$name.log") checks, $u unknown, $f wrong"
+}
+
 # power-up with the clock stopped low, high and unknown, then a clocked run
 for level in rtl gate; do
   for clk in 0 1 x; do
-    name="reset_${level}_clk$clk"
-    run "$name" "reset_$level" "+clk=$clk"
-    u=$(figure unknowns "$out/$name.log")
-    f=$(figure failures "$out/$name.log")
-    unknowns=$((unknowns + u))
-    failures=$((failures + f))
-    grep -E '^(unknown at|wrong at|not ready)' "$out/$name.log" | sed "s/^/reset test, $level, CLK $clk: /" || true
-    echo "reset test, $level, CLK $clk while stopped: $(figure checks "$out/$name.log") checks, $u unknown, $f wrong"
+    run "reset_${level}_clk$clk" "reset_$level" "+clk=$clk"
+    tally "reset_${level}_clk$clk" "$level, CLK $clk while stopped"
   done
 done
 
 # power-up with the clock running and EN low for two edges, then the sequence edge by edge
 for level in rtl gate; do
-  name="reset_${level}_running"
-  run "$name" "reset_$level" +power=running
-  u=$(figure unknowns "$out/$name.log")
-  f=$(figure failures "$out/$name.log")
-  unknowns=$((unknowns + u))
-  failures=$((failures + f))
-  grep -E '^(unknown at|wrong at|not ready)' "$out/$name.log" | sed "s/^/reset test, $level, clock running: /" || true
-  echo "reset test, $level, clock running, EN low for two edges: $(figure checks "$out/$name.log") checks, $u unknown, $f wrong"
+  run "reset_${level}_running" "reset_$level" +power=running
+  tally "reset_${level}_running" "$level, clock running, EN low for two edges"
 done
 
 # Power-up with EN already high: outside the macro's conditions (EN is its reset), so its
