@@ -940,8 +940,12 @@ With EN tied high READY rose during the ramp, at VDDD of 0.60 to 1.04 V, and a f
 start with READY high and the count short stayed there for 20 edges: READY high while the
 integrators were held reset. The sequencer is now a shift chain from CLK_EN to READY with
 INT_RST as READY inverted (2.19), which takes any start to the ready state within N_RST + 2
-edges with EN high; EN low is still needed for a reset of the integrators at power-up. The
-figures of the present design are those of the CI run in section 3.
+edges with EN high; EN low is still needed for a reset of the integrators at power-up. In the
+CI run of section 3 (N_RST = 2) seq_power read wrong_outputs 0 at the four corners, CLK_EN 170
+ns and READY 370 ns after EN; the copy with EN tied high raised READY during the ramp at VDDD of
+0.74 to 1.03 V (0.56 V at ff_hot). The reset bench's EN-high case
+(``benches/seq/seq_bench.sh``) reads 7 unknown outputs on the RTL and on the gate level, every
+output known from the fourth edge on.
 
 2.19 R33: the cuts of CI's cost, each measured alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -965,7 +969,12 @@ effect on the figures given below and whether it was taken. Times are ngspice's 
   (each far inside its limit); dr_db 72.964 dB and match_1m_db 0.0468 dB in both. The core
   bench at tt read resp_1m_db 0.3456 dB and the same overshoots (ov_v1_rst_pct 2.1202) in
   92 s. A run of the same tone deck with every wiring capacitor removed took the same time
-  (50.9 against 51.3 s over 3 us): the fingers, not the capacitors, cost the time. Taken.
+  (50.9 against 51.3 s over 3 us): the fingers, not the capacitors, cost the time. The kit's
+  threshold mismatch term is AGAUSS(0,1,1)/sqrt(l*w*mult) with w the device's whole width, so
+  a merged device has the spread of its fingers averaged, as the schematic's devices of nf
+  fingers have; its fixed-seed draws differ, since the list of instances changed (offset 3
+  sigma about the mean -19.3 to +19.0 mV in the CI of section 3, against -22.3 to +23.2 mV).
+  Taken.
 - The sequencer. A 3 us tone run at tt took 30.8 s with the sequencer's 231 kit transistors
   replaced by sources (a profile, not a design) against about 51 s: the logic was 40% of every
   whole-filter run. rtl/kazeli_seq.sv is now a shift chain (the same sequence, checked by the
@@ -995,6 +1004,111 @@ effect on the figures given below and whether it was taken. Times are ngspice's 
 
 3. CI budget
 ------------
+
+3.1 Processor time, before and after the economy step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One CI must stay within 5,500 processor-seconds (the user time of the whole ``.ci/run``), end
+within 60 minutes on 2 cores and within about 20 minutes on 8. Before the step, a clean clone of
+d2d574c (empty HOME, 8 cores) ended SIGNOFF PASS in 1923 s and 11,036 processor-seconds; the
+same clone under ``taskset -c 0,1`` took 9,322 s. After it, ``git clone /work/main /tmp/ci8 &&
+cd /tmp/ci8 && HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`` on d3cdc31 (2026-12-25, 8
+cores) ended exit 0 in 751 s (12.5 minutes) and 4,292 processor-seconds: SIGNOFF PASS on
+signoff/kazeli.toml (30 of 30 spec items, 3 of 3 faults) and SIGNOFF OPEN on
+signoff/kazeli_biquad.toml on its pending row alone. The table gives each check's runs and the
+sum of their run times (each run's folder from its first file to its last; a run is one
+ngspice thread). Before, these are the figures measured on the d2d574c clone; after, those of
+the d3cdc31 clone. The sum exceeds the processor time where more runs than cores share the
+machine: the two configurations run side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Runs before
+     - Seconds before
+     - Runs after
+     - Seconds after
+   * - tone (4 corners, 6 mismatch samples at tt)
+     - 10
+     - 3851
+     - 10
+     - 1589
+   * - response (4 corners, response_late at ss_hot)
+     - 5
+     - 2184
+     - 5
+     - 938
+   * - model (block runs and one two-tone run, 4 corners)
+     - 40
+     - 1614
+     - 40
+     - 799
+   * - core bench (signoff/kazeli_biquad.toml, 4 corners)
+     - 4
+     - 1468
+     - 4
+     - 693
+   * - VCN fault (model bench)
+     - 40
+     - 1300
+     - 10
+     - 195
+   * - wakeup (4 corners)
+     - 4
+     - 722
+     - 4
+     - 272
+   * - K1 fault (make extract, wakeup)
+     - 4
+     - 544
+     - 1
+     - 89
+   * - supply (tt)
+     - 1
+     - 269
+     - 1
+     - 119
+   * - startup (4 corners, 6 mismatch samples at tt)
+     - 10
+     - 265
+     - 10
+     - 103
+   * - powerdown, stability (4 corners each)
+     - 8
+     - 240
+     - 8
+     - 105
+   * - seq_power (4 corners; new with R30)
+     -
+     -
+     - 4
+     - 23
+   * - seq_bench, seq_flow, the sequencer and layout faults
+     -
+     - not given
+     - 4
+     - 64
+   * - processor time of the whole run (user)
+     -
+     - 11,036
+     -
+     - 4,292
+   * - wall time, 8 cores
+     -
+     - 1923
+     -
+     - 751
+
+Section 2.19 gives each cut alone. On 2 cores, ``git clone /work/main /tmp/ci2 && cd /tmp/ci2
+&& HOME=$(mktemp -d) /usr/bin/time -v taskset -c 0,1 bash .ci/run`` on 40b68e7 (the same tree
+with the sequencer bench's reset runs tallied by one function) ended exit 0 in 2304 s (38.4
+minutes) and 4,409 processor-seconds, with the same verdicts (spec check 2091 s, faults 190 s)
+and a spec/values.csv identical to that of the 8-core run. That leaves 21 minutes of the 60
+that the economy step allows and 2,600 of 7,000 processor-seconds for the second corner.
+
+3.2 Earlier runs
+~~~~~~~~~~~~~~~~
 
 CI must end within about 25 minutes on 8 cores and within 120 minutes on 2. The first cut, every
 block schematic, took 1694 s on a clean clone (spec 1228 s, the K1 fault on the 31.5 us response

@@ -58,47 +58,50 @@ listed in `signoff/pending`.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of this tree on 2026-12-24 (commit
-fa30dc8; `signoff run signoff/kazeli.toml`, verdict SIGNOFF PASS: 27 of 27 spec items and 3 of 3
-faults; its spec/values.csv). Every whole-filter figure is simulated with the extracted biquad core (C-only
-extraction of layout/kazeli_biquad.tcl) and every other block as its schematic, except the
-phase margins, which the stability bench takes on the schematic network with its estimated
-wire loads (schematic). Mismatch rows: six fixed-seed samples at tt.
+The figures below come from `.ci/run` on a clean clone of this tree on 2026-12-25 (commit
+d3cdc31; `signoff run signoff/kazeli.toml`, verdict SIGNOFF PASS: 30 of 30 spec items and 3 of 3
+faults; its spec/values.csv). Every whole-filter figure is simulated with the extracted biquad
+core (C-only extraction of layout/kazeli_biquad.tcl, parallel fingers merged by `make
+extract`) and every other block as its schematic, except the phase margins, which the
+stability bench takes on the schematic network with its estimated wire loads (schematic).
+Mismatch rows: six fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
-| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.090 | -0.049 | -0.096 | -0.120 | extracted, tone |
-| THD, same run | <= -60 dBc | -71.77 | -67.47 | -62.78 | -77.81 | extracted, tone |
-| THD of the bench ADC's held sample (bench figure, gates nothing) | none | -65.58 | -66.46 | -60.52 | -73.13 | extracted, tone |
-| Gain / THD, mismatch (worst of six at tt) | as above | -0.091 / -71.84 | | | | extracted, tone |
-| Response at 1 MHz re 200 kHz (track at CLK fall + 5 ns) | -2.45 +/- 0.4 dB | -2.319 | -2.350 | -2.327 | -2.290 | extracted, response |
-| Same, track at + 15 ns (project row response_late) | -2.45 +/- 0.4 dB | | | -2.334 | | extracted, response |
-| Main function: 3 MHz re 200 kHz | <= -26 dB | -29.44 | -29.15 | -29.13 | -29.46 | extracted, response |
+| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.090 | -0.049 | -0.095 | -0.120 | extracted, tone |
+| THD, same run | <= -60 dBc | -71.82 | -67.42 | -62.72 | -77.77 | extracted, tone |
+| THD of the bench ADC's held sample (bench figure, gates nothing) | none | -65.60 | -66.42 | -60.47 | -73.22 | extracted, tone |
+| Gain / THD, mismatch (worst of six at tt) | as above | -0.094 / -71.88 | | | | extracted, tone |
+| Response at 1 MHz re 200 kHz (track at CLK fall + 5 ns) | -2.45 +/- 0.4 dB | -2.319 | -2.351 | -2.327 | -2.287 | extracted, response |
+| Same, track at + 15 ns (project row response_late) | -2.45 +/- 0.4 dB | | | -2.333 | | extracted, response |
+| Main function: 3 MHz re 200 kHz | <= -26 dB | -29.44 | -29.16 | -29.12 | -29.47 | extracted, response |
 | Analog supply, enabled | <= 1.8 mA (tt) | 1.513 | | | | extracted, supply |
-| Analog supply, power-down | <= 2 uA | 0.0013 | 0.0005 | 0.0031 | 0.108 | extracted, powerdown |
-| Wake-up to 1%, DC input | <= 3 us (stretch 2) | 2.1 | 2.2 | 2.2 | 2.1 | extracted, wakeup |
-| Settled output over the DC input, with its sign (project row dc_gain) | 0.95 to 1.05 | 0.989 | 0.993 | 0.987 | 0.987 | extracted, wakeup |
-| Bias start-up (mismatch worst 215 ns at tt; `signoff sim`, start-up kicks) | <= 1000 ns | 211 | 315 | 223 | 142 | extracted, startup |
+| Analog supply, power-down | <= 2 uA | 0.0011 | 0.0003 | 0.0029 | 0.108 | extracted, powerdown |
+| Wake-up to 1%, DC input | <= 3 us (stretch 2) | 1.9 | 2.0 | 2.0 | 1.9 | extracted, wakeup |
+| Settled output over the DC input, with its sign (project rows dc_gain, dc_gain_tt) | 0.95 to 1.05 | 0.989 | 0.993 | 0.987 | 0.987 | extracted, wakeup |
+| Bias start-up (mismatch worst 238 ns at tt) | <= 1000 ns | 227 | 326 | 223 | 142 | extracted, startup |
 | DM phase margin, worst OTA and state | >= 60 deg | 74.8 | 77.8 | 77.5 | 75.1 | schematic, stability |
-| CM phase margin, worst OTA and state | >= 45 deg | 59.7 | 61.8 | 61.1 | 57.5 | schematic, stability |
-| Output offset, no trim (reported) | none | 3 sigma about the mean: -22.3 to +23.2 mV | | | | extracted, tone |
-| Dynamic range, 1 MHz band, 1% THD level to the noise estimate | >= 66 dB (stretch 70) | 72.98 | 73.32 | 70.51 | 72.58 | model, model |
-| Model against transistors, 1 MHz | <= 0.3 dB | 0.046 | 0.002 | 0.013 | 0.076 | model and extracted, model |
+| CM phase margin, worst OTA and state | >= 45 deg | 59.8 | 61.8 | 61.1 | 57.5 | schematic, stability |
+| Output offset, no trim (reported) | none | 3 sigma about the mean: -19.3 to +19.0 mV | | | | extracted, tone |
+| Dynamic range, 1 MHz band, 1% THD level to the noise estimate (rows dr, dr_ss_hot) | >= 66 dB (stretch 70) | 72.96 | 73.32 | 70.51 | 72.58 | model, model |
+| Model against transistors, 1 MHz | <= 0.3 dB | 0.048 | 0.001 | 0.014 | 0.077 | model and extracted, model |
 | Sequencer: mismatches, unknown outputs (RTL and gate level) | 0, 0 | 0, 0 | | | | Icarus, seq_bench |
-| Sequencer: setup / hold slack, slow and fast, 5% derate; violations | >= 0; 0 | 77.51 ns / 0.107 ns; 0 | | | | OpenROAD, seq_flow |
+| Sequencer after a VDDD ramp with EN low: outputs off the sequence (project row seq_power) | 0 | 0 | 0 | 0 | 0 | kit transistors, seq_power |
+| Sequencer: setup / hold slack, slow and fast, 5% derate; violations | >= 0; 0 | 77.82 ns / 0.291 ns; 0 | | | | OpenROAD, seq_flow |
 
 The drawn core alone (`signoff run signoff/kazeli_biquad.toml`, same CI run) is clean in DRC
 (KLayout and Magic) and LVS, 82204 um2 (451.3 x 182.2 um), and its bench reads core.resp_1m_db
 +0.346, +0.289, +0.310 and +0.374 dB at tt, ss_cold, ss_hot and ff_hot against the quantized
-+0.309 dB. Both planted faults are caught: the K1 phase swap, rebuilt into the layout, fails
-dc_gain, and a CI unit left on the dummy net fails LVS. The stretch wake-up row (2 us) is
-missed at every corner with the reset count N_RST = 4; with 2, run in a copy, it reads 2.0 us
-at tt, ss_cold and ss_hot and 1.9 us at ff_hot (doc/design_review.rst, 2.17). Under 30
-mismatch samples at ss_hot (make mismatch-hot, outside CI) 5 samples read THD above -60 dBc
-(signoff/pending). `signoff run signoff/kazeli_biquad.toml` ends SIGNOFF OPEN on the tool: row
-of signoff/pending. CI's wall time was 3885 s on 8 cores,
-and 2265 s on the same machine for ab36df0 (same figures), against an aim of about 25 minutes
-(signoff/pending, ci_time; doc/design_review.rst, section 3).
++0.309 dB. All four planted faults are caught: the K1 phase swap, rebuilt into the layout, fails
+dc_gain_tt (-0.983), a CI unit left on the dummy net fails LVS, the OTAs' cascode bias set low
+fails dr_ss_hot (57.6 dB) and the sequencer's reset one cycle short fails seq_bench. The
+stretch wake-up row (2 us) is met at every corner. Under 30 mismatch samples at ss_hot (make
+mismatch-hot, outside CI, run before this revision) 5 samples read THD above -60 dBc
+(signoff/pending). `signoff run signoff/kazeli_biquad.toml` ends SIGNOFF OPEN on its one row,
+held on the schematic until the bias, VCM and clock generator of its bench are drawn
+(signoff/pending). CI took 751 s on 8 cores and 4,292 processor-seconds; on 2 cores (`taskset -c 0,1`) the same
+tree took 2304 s and 4,409 processor-seconds, with the same figures (doc/design_review.rst,
+section 3).
 
 ![The drawn biquad core](doc/kazeli_biquad_layout.png)
 

@@ -40,8 +40,9 @@ The macro's ports are given in the following table.
 
 EN is also the macro's reset. It must be held low while VDDD ramps and for at least one CLK
 period after VDDD is within its range, because the sequencer's flops are cleared only while EN
-is low. With EN high as VDDD ramps, the sequencer starts in an undefined state and READY is not
-valid.
+is low. With EN high as VDDD ramps, the sequencer starts in an undefined state: it reaches the
+ready state within four CLK edges, but READY can rise without the integrators having been
+reset, so READY is not valid.
 
 ## 3. Operating conditions
 
@@ -66,24 +67,22 @@ with estimated wire loads, because the flat extraction does not keep the loop-br
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
-| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.090 | -0.049 | -0.096 | -0.120 | extracted, tone |
-| THD at 200 kHz, 1 Vppd | <= -60 dBc | -71.77 | -67.47 | -62.78 | -77.81 | extracted, tone |
-| Response at 1 MHz re 200 kHz | -2.45 +/- 0.4 dB | -2.319 | -2.350 | -2.327 | -2.290 | extracted, response |
-| Response at 3 MHz re 200 kHz | <= -26 dB | -29.44 | -29.15 | -29.13 | -29.46 | extracted, response |
+| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.090 | -0.049 | -0.095 | -0.120 | extracted, tone |
+| THD at 200 kHz, 1 Vppd | <= -60 dBc | -71.82 | -67.42 | -62.72 | -77.77 | extracted, tone |
+| Response at 1 MHz re 200 kHz | -2.45 +/- 0.4 dB | -2.319 | -2.351 | -2.327 | -2.287 | extracted, response |
+| Response at 3 MHz re 200 kHz | <= -26 dB | -29.44 | -29.16 | -29.12 | -29.47 | extracted, response |
 | Dynamic range, 1 MHz band (noise estimate) | >= 66 dB (stretch 70) | 73.0 | 73.3 | 70.5 | 72.6 | model, model |
-| Model against transistors, 1 MHz | <= 0.3 dB | 0.046 | 0.002 | 0.013 | 0.076 | model and extracted, model |
+| Model against transistors, 1 MHz | <= 0.3 dB | 0.048 | 0.001 | 0.014 | 0.077 | model and extracted, model |
 | Supply current, enabled | <= 1.8 mA (tt) | 1.513 | | | | extracted, supply |
-| Supply current, power-down, clock stopped | <= 2 uA | 0.0013 | 0.0005 | 0.0031 | 0.108 | extracted, powerdown |
-| Wake-up to 1% of the settled output | <= 3 us (stretch 2) | 2.1 | 2.2 | 2.2 | 2.1 | extracted, wakeup |
+| Supply current, power-down, clock stopped | <= 2 uA | 0.0011 | 0.0003 | 0.0029 | 0.108 | extracted, powerdown |
+| Wake-up to 1% of the settled output | <= 3 us (stretch 2) | 1.9 | 2.0 | 2.0 | 1.9 | extracted, wakeup |
 | Settled output over a DC input | 0.95 to 1.05 | 0.989 | 0.993 | 0.987 | 0.987 | extracted, wakeup |
-| Bias start-up from EN | <= 1000 ns | 211 | 315 | 223 | 142 | extracted, startup |
+| Bias start-up from EN | <= 1000 ns | 227 | 326 | 223 | 142 | extracted, startup |
 | Phase margin, worst OTA and held state | >= 60 deg | 74.8 | 77.8 | 77.5 | 75.1 | schematic, stability |
-| CM phase margin, worst OTA and held state | >= 45 deg | 59.7 | 61.8 | 61.1 | 57.5 | schematic, stability |
+| CM phase margin, worst OTA and held state | >= 45 deg | 59.8 | 61.8 | 61.1 | 57.5 | schematic, stability |
 
-Under six fixed-seed mismatch samples at tt, the gain stays within -0.091 dB and the THD at
--71.84 dBc or below (extracted, tone). The bias start-up row was measured with `signoff sim` after the
-start-up kicks of the bias and VCM were added (doc/design_review.rst, 2.17), and reads 215 ns in
-the worst of six mismatch samples at tt. Thirty samples at ss_hot, run outside CI with `make
+Under six fixed-seed mismatch samples at tt, the gain stays within -0.094 dB and the THD at
+-71.88 dBc or below (extracted, tone), and the bias starts within 238 ns (extracted, startup). Thirty samples at ss_hot, run outside CI with `make
 mismatch-hot`, gave THD from -63.43 to -56.42 dBc, with 5 samples above -60 dBc (section 10).
 
 ## 5. Frequency response
@@ -102,9 +101,9 @@ frequencies (model bench and response bench of the run of section 11).
 | Corner | Lag T (ns) | 1 MHz, model | 1 MHz, extracted | 3 MHz, model | 3 MHz, extracted |
 |---|---|---|---|---|---|
 | tt | 1.77 | -2.361 | -2.319 | -29.47 | -29.44 |
-| ss_cold | 2.05 | -2.350 | -2.350 | -29.31 | -29.15 |
-| ss_hot | 2.28 | -2.339 | -2.327 | -29.17 | -29.13 |
-| ff_hot | 1.71 | -2.364 | -2.290 | -29.50 | -29.46 |
+| ss_cold | 2.05 | -2.350 | -2.351 | -29.31 | -29.16 |
+| ss_hot | 2.28 | -2.339 | -2.327 | -29.17 | -29.12 |
+| ff_hot | 1.71 | -2.364 | -2.287 | -29.50 | -29.47 |
 
 ## 6. Distortion and dynamic range
 
@@ -123,10 +122,10 @@ others linear, and their sum in amplitude, with the 1% THD level (model bench).
 
 | Corner | First-order OTA | Biquad OTA 1 | Biquad OTA 2 | Sum | 1% THD level |
 |---|---|---|---|---|---|
-| tt | -99.6 dBc | -87.3 dBc | -102.8 dBc | -84.3 dBc | 2.06 Vppd |
-| ss_cold | -96.9 dBc | -84.4 dBc | -100.2 dBc | -81.5 dBc | 1.78 Vppd |
+| tt | -99.4 dBc | -87.3 dBc | -102.5 dBc | -84.2 dBc | 2.06 Vppd |
+| ss_cold | -96.8 dBc | -84.4 dBc | -100.1 dBc | -81.4 dBc | 1.78 Vppd |
 | ss_hot | -85.7 dBc | -67.4 dBc | -88.7 dBc | -65.8 dBc | 1.64 Vppd |
-| ff_hot | -101.5 dBc | -90.0 dBc | -104.8 dBc | -86.8 dBc | 2.30 Vppd |
+| ff_hot | -101.5 dBc | -89.9 dBc | -104.8 dBc | -86.8 dBc | 2.30 Vppd |
 
 The output noise in the 1 MHz band is an estimate. kT/C is taken per switched capacitor, per
 phase and per side from the charge equations, as a sampled white sequence shaped by its noise
@@ -136,7 +135,7 @@ following table gives the estimate and the dynamic range from the 1% THD level (
 
 | Corner | kT/C (uVrms) | OTA (uVrms) | Total (uVrms) | Dynamic range (dB) |
 |---|---|---|---|---|
-| tt | 112.8 | 116.5 | 162.1 | 73.0 |
+| tt | 112.8 | 116.9 | 162.4 | 73.0 |
 | ss_cold | 93.2 | 97.2 | 134.6 | 73.3 |
 | ss_hot | 115.5 | 125.3 | 170.4 | 70.5 |
 | ff_hot | 131.8 | 135.9 | 189.3 | 72.6 |
@@ -146,13 +145,13 @@ following table gives the estimate and the dynamic range from the 1% THD level (
 While EN is low, the bias, VCM and clock generator are off, every phase is low and the
 integrators are held reset. EN rising starts the sequence in the following table (the
 sequencer's RTL bench, EN rising 30 ns after a CLK edge). The filter's output is within 1% of
-its settled value 2.1 to 2.2 us after EN (section 4).
+its settled value 1.9 to 2.0 us after EN (section 4).
 
 | Event | CLK rising edge after EN | Time after EN |
 |---|---|---|
 | BIAS_EN high, bias and VCM start | none | 0 ns |
 | CLK_EN high, clock generator runs | 2nd | 170 ns |
-| INT_RST low, READY high | 6th | 570 ns |
+| INT_RST low, READY high | 4th | 370 ns |
 
 ![Wake-up waveform](wakeup_waveform.png)
 
@@ -162,8 +161,8 @@ turn off once it runs, and VCM is driven for about 140 ns through a copy of its 
 eight times the current. Bias and VCM are then within 1% of their values 142 to 315 ns and 59 to
 116 ns after EN, well before the release. The wake-up time is the release plus the filter's own
 15 samples. The following table gives it for each reset count (N_RST in rtl/kazeli_seq.sv),
-the counts other than 4 run in a copy of the design. The product keeps N_RST = 4 until the sequencer's own
-benches are rerun at a new count.
+each run once on the sequencer's first design (a counter) with the bias kicks in place. The
+product uses N_RST = 2.
 
 | N_RST | READY after EN (wakeup bench) | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -175,7 +174,8 @@ benches are rerun at a new count.
 The settled output over the DC input is the same for every count within 5e-5. A count of 2
 meets the 2 us stretch row at every corner and releases the integrators at least 74 ns after
 the bias has settled. A count of 1 releases them before the bias and the OTAs' common mode have
-settled at ss_cold.
+settled at ss_cold. With the present sequencer (a shift chain, N_RST = 2) the CI run of
+section 11 reads 1.9, 2.0, 2.0 and 1.9 us at tt, ss_cold, ss_hot and ff_hot.
 
 ## 8. ADC interface
 
@@ -207,26 +207,34 @@ The sequencer was placed and routed with the kit's stock OpenROAD flow (flow/run
 
 | Figure | Value |
 |---|---|
-| Worst setup slack, 10 MHz clock (slow corner) | 77.51 ns |
-| Worst hold slack (fast corner) | 0.107 ns |
+| Worst setup slack, 10 MHz clock (slow corner) | 77.82 ns |
+| Worst hold slack (fast corner) | 0.291 ns |
 | Route DRC and antenna violations | 0 |
-| Standard cells, including 30 taps | 57 |
+| Logic cells after synthesis | 6 (four dfrtp_1 flops, an inverter, a buffer) |
 
 The sequencer's self-checking bench compares it with a reference model of its sequence, cycle
-by cycle, on the RTL and on the gate-level netlist (3736 comparisons each, no mismatch). The
+by cycle, on the RTL and on the gate-level netlist (3671 comparisons each, no mismatch). The
 reset test finds no unknown output after power-up with EN low, with the clock stopped or
-running.
+running. On the kit's transistor cells with VDDD ramped over 10 us and EN low until 130 ns
+after the ramp (benches/seq_power.sp), the outputs follow the sequence at every corner, with
+CLK_EN 170 ns and READY 370 ns after EN. With EN tied to VDDD instead, READY rose during the
+ramp, at VDDD of 0.56 to 1.03 V, which is why EN must be low at power-up.
 
 Open items are listed in signoff/pending: THD under mismatch at ss_hot, the drawn core's
-integrator 1 overshoot in reset at ss_cold (11.8%), and the stretch wake-up of 2 us.
+integrator 1 overshoot in reset at ss_cold (11.8%), and the core's own row, held on the
+schematic until the bias, VCM and clock generator of its bench are drawn.
 
 ## 11. Verification
 
-The figures of sections 4 to 6 come from `.ci/run` on a clean clone on 2026-12-24 (commit
-fa30dc8, 3885 s on 8 cores; the run of ab36df0, 2265 s, gave the same figures), which runs `signoff run` on signoff/kazeli.toml (SIGNOFF PASS) and
-signoff/kazeli_biquad.toml (SIGNOFF OPEN on one item of signoff/pending). The model bench
+The figures of sections 4 to 6 come from `.ci/run` on a clean clone on 2026-12-25 (commit
+d3cdc31, 751 s and 4,292 processor-seconds on 8 cores), which runs `signoff run` on
+signoff/kazeli.toml (SIGNOFF PASS) and signoff/kazeli_biquad.toml (SIGNOFF OPEN on one item of
+signoff/pending). The drawn core is simulated as its C-only extraction with each device's
+parallel fingers merged into one device (make extract), which signoff holds to the schematic
+and to Magic's capacitance. The model bench
 (benches/model/bench.py) runs at every corner: block runs through the corner's models and
 netlists, the model, and one whole-filter run with 200 kHz and 1 MHz at 0.5 Vppd each. Four
-planted faults are caught: the biquad's K1 phase swap (row dc_gain), a unit of an integrating
-capacitor left on the dummy net in the layout (LVS), the OTAs' output cascode bias set low (row
-dr) and the sequencer's reset one cycle short (row seq_bench).
+planted faults are caught: the biquad's K1 phase swap (row dc_gain_tt, gain_dc -0.983), a unit
+of an integrating capacitor left on the dummy net in the layout (LVS), the OTAs' output cascode
+bias set low (row dr_ss_hot, 57.6 dB) and the sequencer's reset one cycle short (row
+seq_bench, 684 failures).
