@@ -85,7 +85,7 @@ layout:
 # The core as every bench simulates it: Magic's C-only extraction of the GDS, named after the
 # schematic (signoff extract, which runs the match first), with each device's parallel fingers
 # merged into one device of nf fingers and every wiring capacitor kept. Same figures, about a
-# third less run time (doc/design_review.rst, section 3).
+# third less run time (doc/design_review.rst, 2.19).
 .PHONY: extract
 extract: layout
 	@rm -f build/extracted/kazeli_biquad.spice build/extracted/kazeli_biquad_merged.spice

@@ -202,7 +202,8 @@ and LVS (signoff/kazeli_biquad.toml). The first-order section, bias, VCM and clo
 are schematics.
 
 The sequencer was placed and routed with the kit's stock OpenROAD flow (flow/run.sh) on a 60 by
-60 um die. The following table gives the flow's figures after routing, timed at the slow
+60 um die. The following table gives the flow's figures after routing (seq_flow in the CI run
+of section 11), timed at the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5% derate.
 
 | Figure | Value |

@@ -291,3 +291,20 @@ that showed them; all are schematic runs (no layout exists yet).
 - Cause: not investigated. Bypass reuses a device's last evaluation while its voltages move
   less than the tolerances, which is the likely error at harmonics 70 dB below a 0.5 V tone.
 - Fix: not used.
+
+## Sequencer: READY held high with the integrators in reset
+- Failed: with EN high from power-up, a forced Icarus start of the first sequencer with READY
+  high and the count short stayed there for 20 edges, and on kit transistors with EN tied to
+  VDDD READY rose during the supply ramp.
+- Cause: READY and INT_RST were separate flops set only at the count's end, and the counter
+  stopped once READY was high, so an unknown start could keep both high.
+- Fix: EN is the macro's reset, low while VDDD ramps (datasheet, section 2; row seq_power); the
+  sequencer is a shift chain with INT_RST as READY inverted, which flushes any start within
+  N_RST + 2 edges.
+
+## Sequencer power-up deck refused by the sign-off
+- Failed: the first clean-clone CI with benches/seq_power.sp ended SIGNOFF FAIL: signoff run
+  refused the deck, which never uses {vdd}, though signoff sim had run it at every corner.
+- Cause: the deck powers the sequencer from VDDD alone, and a row whose deck does not use the
+  corner's vdd must say why.
+- Fix: the row seq_power gives that reason; the next CI passed.
