@@ -1105,7 +1105,10 @@ Section 2.19 gives each cut alone. On 2 cores, ``git clone /work/main /tmp/ci2 &
 with the sequencer bench's reset runs tallied by one function) ended exit 0 in 2304 s (38.4
 minutes) and 4,409 processor-seconds, with the same verdicts (spec check 2091 s, faults 190 s)
 and a spec/values.csv identical to that of the 8-core run. That leaves 21 minutes of the 60
-that the economy step allows and 2,600 of 7,000 processor-seconds for the second corner.
+that the economy step allows and 2,600 of 7,000 processor-seconds for the second corner. The
+final tree, bdf1808 (comments, a pending reason and documents changed since), ran the same way
+on 8 cores (``git clone . /tmp/x && cd /tmp/x && HOME=$(mktemp -d) /usr/bin/time bash
+.ci/run``): exit 0 in 767 s and 4,267 processor-seconds, with the same verdicts.
 
 3.2 Earlier runs
 ~~~~~~~~~~~~~~~~
