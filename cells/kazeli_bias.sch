@@ -12,55 +12,55 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=NB1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {reference: 10 uA into 3/1, so each 4/1 copy (the bias unit of every OTA source) carries about 13.3 uA; a third above 10 uA units for the settling that the drawn core's wiring costs at ss_hot. The unit copies all keep equal fingers.} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB2 L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reference: 10 uA into 3/1, so each 4/1 copy (the bias unit of every OTA source) carries about 13.3 uA; a third above 10 uA units for the settling that the drawn core's wiring costs at ss_hot. The NMOS unit copies keep equal fingers; the PMOS unit is 18/0.75 in two fingers.} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB2 L=1 W=11 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=NB1}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {cascode of the reference, MB1's width: MB1 sees the same Vds as the OTA sinks} 440 40 0 0 0.2 0.2 {}
+T {cascode of the reference, 11/1 at the density of the OTA NMOS cascodes (96/1 at 88 uA): with VCN on both gates MB1 then sees the Vds of the OTA sinks} 440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MB3 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {sink of the VBP branch} 840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MB4 L=0.75 W=18 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MB4 L=0.75 W=36 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=PB1}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VDDA}
-T {PMOS reference, units of the OTA folding sources} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MB5 L=0.5 W=18 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PMOS reference, two units of the OTA folding sources (18/0.75 each)} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MB5 L=0.5 W=36 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=PB1}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VDDA}
 T {cascode: MB4 sees the Vds of the OTA folding sources} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MB6 L=0.75 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MB6 L=0.75 W=18 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l21 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l22 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l23 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-T {feeds the VCN diode, one PMOS unit} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MB7 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {feeds the VCN diode, one PMOS unit (18/0.75)} 40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MB7 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l25 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l26 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 260 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {VCN diode: weak W/L gives VCN = Vgs(cascode) + about 0.23 V (sink Vds)} 440 300 0 0 0.2 0.2 {}
+T {VCN diode 2/2: VCN = Vgs(cascode) + about 0.26 V (sink Vds) at ss_hot, 0.20 V at ss_cold; 1/2 held the sinks at 0.34 V and cut the output swing} 440 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=MB8 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l29 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 780 260 0 0 {name=l30 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 290 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {sink of the VCP diode, one unit} 840 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=MB9 L=2 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=MB9 L=2 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l33 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l34 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l35 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l36 sig_type=std_logic lab=VDDA}
-T {VCP diode: long and narrow, so that VCP sits about 0.25 V below the cascode gate that would starve the folding sources} 1240 300 0 0 0.2 0.2 {}
+T {VCP diode 10/2: VCP sits about 0.25 V below the cascode gate that would starve the folding sources; a PMOS like the cascode, so it tracks it over temperature} 1240 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 260 0 0 {name=RB1 W=1 L=2.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 230 0 0 {name=l37 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 1600 290 0 0 {name=l38 sig_type=std_logic lab=VBN}
@@ -113,13 +113,13 @@ C {devices/lab_pin.sym} 820 750 0 0 {name=l76 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 780 780 0 0 {name=l77 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 820 810 0 0 {name=l78 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {VBN kick, lvt 4/0.5: a follower from VCP charges the OTAs' VBN gates (about 2.5 pF) in about 20 ns; it is off once the started bias pulls VCP 0.14 V (ff_hot) to 0.68 V (ss_cold) below VBN} 840 820 0 0 0.2 0.2 {}
+T {VBN kick, lvt 4/0.5: a follower from VCP charges the OTAs' VBN gates (about 2.5 pF) in about 20 ns; it is off once the bias runs: VCP settles 0.57 V (ss_cold) below VBN to 0.02 V above it (ff_hot, 7 pA through the kick)} 840 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 780 0 0 {name=MB18 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l80 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l81 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1220 810 0 0 {name=l82 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l83 sig_type=std_logic lab=VSS}
-T {VCN kick, the same follower: VCN (about 0.45 pF) comes up with VBN, so the reference cascode MB2 conducts before VBN overshoots; off when settled (VCP 0.5 V or more below VCN)} 1240 820 0 0 0.2 0.2 {}
+T {VCN kick, the same follower: VCN (about 0.45 pF) comes up with VBN, so the reference cascode MB2 conducts before VBN overshoots; off when settled (VCP 0.17 V or more below VCN)} 1240 820 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -500 -250 0 0 {name=p64 lab=IBIAS}
 C {devices/ipin.sym} -500 -230 0 0 {name=p65 lab=BIAS_EN}
 C {devices/opin.sym} -500 -210 0 0 {name=p66 lab=VBN}

@@ -25,49 +25,49 @@ C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {tail: 16 units of the bias NMOS (13.3 uA each, 213 uA); no cascode for lack of headroom} 840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.75 W=54 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.75 W=108 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VDDA}
-T {fixed folding source, 6 PMOS units (80 uA); with the CMFB share M6 (107 uA) 187 uA a side, within 27 uA of the whole tail, so a slewing side's folding node falls less far and recovers sooner (with 10 uA units: P2 residual at 45 ns 0.15% against 0.23% at 130 uA, settle_p2 at tt)} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.75 W=54 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+T {fixed folding source, 6 PMOS units (80 uA) of 18/0.75 in two fingers: twice the width of a unit at the same current, so Vdsat is about 0.15 V at ss_hot and the source keeps its output resistance with the output 0.46 V below VDDA; with the CMFB share M6 (107 uA) 187 uA a side, within 27 uA of the whole tail, so a slewing side's folding node falls less far and recovers sooner (with 10 uA units: P2 residual at 45 ns 0.15% against 0.23% at 130 uA, settle_p2 at tt)} 1240 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.75 W=108 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l19 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l20 sig_type=std_logic lab=VDDA}
 T {fixed folding source, matched to M4} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M6 L=0.75 W=72 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=M6 L=0.75 W=144 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l21 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l22 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l23 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-T {CMFB share of the folding current (107 uA), gate at CMC: 8 fingers of the PMOS unit; its gm (second stage of the CM loop) puts the CM loop's second pole near 20 MHz on 4 pF} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=M7 L=0.75 W=72 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+T {CMFB share of the folding current (107 uA), gate at CMC: 16 fingers of 9 um at the density of M4; its gm (second stage of the CM loop) puts the CM loop's second pole near 20 MHz on 4 pF} 40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=M7 L=0.75 W=144 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l25 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l26 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l27 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 420 260 0 0 {name=l28 sig_type=std_logic lab=VDDA}
 T {CMFB share, matched to M6} 440 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=M8 L=0.5 W=48 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 260 0 0 {name=M8 L=0.5 W=144 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l29 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 780 260 0 0 {name=l30 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 820 290 0 0 {name=l31 sig_type=std_logic lab=VOUTP}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l32 sig_type=std_logic lab=VDDA}
-T {PMOS cascode: standard pfet, five times the gm/gds of the lvt one; 8 fingers for Vdsat near 0.13 V (output swing to VDDA-0.45 V)} 840 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M9 L=0.5 W=48 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PMOS cascode: standard pfet, five times the gm/gds of the lvt one; 24 fingers of 6 um for a Vdsat near 0.13 V at ss_hot (48 wide: gain at +/-0.35 V per side 47.8 dB there, the output knee); wider still adds its Cgs to the folding node, the reset-state pole} 840 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M9 L=0.5 W=144 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l33 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l34 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1220 290 0 0 {name=l35 sig_type=std_logic lab=VOUTN}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l36 sig_type=std_logic lab=VDDA}
 T {PMOS cascode, matched to M8} 1240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=M10 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 260 0 0 {name=M10 L=1 W=96 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 230 0 0 {name=l37 sig_type=std_logic lab=VOUTP}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l38 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1620 290 0 0 {name=l39 sig_type=std_logic lab=NP}
 C {devices/lab_pin.sym} 1620 260 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {NMOS cascode, L 0.5 for speed (the sink below is L 1 for output resistance); 16 wide for 80 uA, so that the sink keeps its Vds (with 10 uA units: A0 68.1 dB at ss_cold against 67.4 dB with 10 wide)} 1640 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M11 L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NMOS cascode 96/1, about 0.9 uA/um: Vdsat near 0.11 V at ss_hot, so the output swings to 0.45 V with the sink at 0.26 V; L 1 because at L 0.5 its drain conductance rose well before Vdsat (gain at -0.35 V 1.5 dB lower at ss_hot)} 1640 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M11 L=1 W=96 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l41 sig_type=std_logic lab=VOUTN}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l42 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l43 sig_type=std_logic lab=NN}
@@ -167,42 +167,42 @@ C {devices/lab_pin.sym} 380 1300 0 0 {name=l104 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 1330 0 0 {name=l105 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 1300 0 0 {name=l106 sig_type=std_logic lab=VSS}
 T {lower unit of the RB tail} 440 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=M26 L=0.75 W=18 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1300 0 0 {name=M26 L=0.75 W=36 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1270 0 0 {name=l107 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l108 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 820 1330 0 0 {name=l109 sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=l110 sig_type=std_logic lab=VDDA}
-T {feeds the sense drains: 2 PMOS units (27 uA) for 13 uA of the pairs and 13 uA into the mirror} 840 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=M27 L=0.75 W=18 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+T {feeds the sense drains: 2 PMOS units (27 uA, 4 fingers of 9 um) for 13 uA of the pairs and 13 uA into the mirror} 840 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=M27 L=0.75 W=36 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1270 0 0 {name=l111 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l112 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1220 1330 0 0 {name=l113 sig_type=std_logic lab=CMR}
 C {devices/lab_pin.sym} 1220 1300 0 0 {name=l114 sig_type=std_logic lab=VDDA}
 T {feeds the reference drains, matched to M26: CMS and CMR sit near the folding nodes, so the native drains have 0.5 V or more at every swing} 1240 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1300 0 0 {name=M28 L=0.5 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1300 0 0 {name=M28 L=0.5 W=18 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1270 0 0 {name=l115 sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} 1580 1300 0 0 {name=l116 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1620 1330 0 0 {name=l117 sig_type=std_logic lab=CMD}
 C {devices/lab_pin.sym} 1620 1300 0 0 {name=l118 sig_type=std_logic lab=VDDA}
-T {PMOS cascode, one finger of M8 at M8's current density (13 uA)} 1640 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=M29 L=0.5 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PMOS cascode, three fingers of M8 at about its current density (13 uA)} 1640 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=M29 L=0.5 W=18 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l119 sig_type=std_logic lab=CMR}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l120 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 20 1590 0 0 {name=l121 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 20 1560 0 0 {name=l122 sig_type=std_logic lab=VDDA}
 T {PMOS cascode, matched to M28; its drain is the high-impedance CM control node CMC} 40 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=M30 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=M30 L=1 W=14 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1530 0 0 {name=l123 sig_type=std_logic lab=CMD}
 C {devices/lab_pin.sym} 380 1560 0 0 {name=l124 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 420 1590 0 0 {name=l125 sig_type=std_logic lab=CMDS}
 C {devices/lab_pin.sym} 420 1560 0 0 {name=l126 sig_type=std_logic lab=VSS}
-T {NMOS cascode of the mirror diode, M10's density; gate at VCN so that M32 and M33 see the Vds of the sinks M12/M13} 440 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1560 0 0 {name=M31 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {NMOS cascode of the mirror diode, 14/1 at M10's density; gate at VCN so that M32 and M33 see the Vds of the sinks M12/M13 (2/0.5 left them 0.08 V at ss_cold, and the output common mode 15 mV low)} 440 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1560 0 0 {name=M31 L=1 W=14 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1530 0 0 {name=l127 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 780 1560 0 0 {name=l128 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 820 1590 0 0 {name=l129 sig_type=std_logic lab=CMCS}
 C {devices/lab_pin.sym} 820 1560 0 0 {name=l130 sig_type=std_logic lab=VSS}
-T {NMOS cascode of the mirror output, matched to M30: CMC swings down to about 0.3 V (ss_cold needs 0.37 V)} 840 1600 0 0 0.2 0.2 {}
+T {NMOS cascode of the mirror output, matched to M30: CMC swings down to about 0.3 V (ss_cold needs 0.39 V)} 840 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1560 0 0 {name=M32 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1530 0 0 {name=l131 sig_type=std_logic lab=CMDS}
 C {devices/lab_pin.sym} 1180 1560 0 0 {name=l132 sig_type=std_logic lab=CMD}
@@ -215,11 +215,11 @@ C {devices/lab_pin.sym} 1580 1560 0 0 {name=l136 sig_type=std_logic lab=CMD}
 C {devices/lab_pin.sym} 1620 1590 0 0 {name=l137 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 1560 0 0 {name=l138 sig_type=std_logic lab=VSS}
 T {mirror output, matched to M32: CMC gets 4/(R1 + 2/gm) times the output CM error} 1640 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1820 0 0 {name=C1 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1820 0 0 {name=C1 W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1790 0 0 {name=l139 sig_type=std_logic lab=VOUTP}
 C {devices/lab_pin.sym} 0 1850 0 0 {name=l140 sig_type=std_logic lab=CMC}
-T {compensation, 0.4 pF from VOUTP to CMC: for DM a load to a quiet node (phase margin >= 60 deg as a follower on 0.5 pF, reset state), for CM the Miller capacitor of the CMFB (with C2: 0.8 pF)} 40 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1820 0 0 {name=C2 W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {compensation, 0.65 pF from VOUTP to CMC: for DM a load to a quiet node (phase margin >= 60 deg as a follower on 0.5 pF, reset state, which the wider output stack's folding-node load cut to 58 deg at ff_hot with 0.4 pF), for CM the Miller capacitor of the CMFB (with C2: 1.3 pF)} 40 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1820 0 0 {name=C2 W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 1790 0 0 {name=l141 sig_type=std_logic lab=VOUTN}
 C {devices/lab_pin.sym} 400 1850 0 0 {name=l142 sig_type=std_logic lab=CMC}
 T {compensation, matched to C1} 440 1860 0 0 0.2 0.2 {}
