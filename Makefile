@@ -13,7 +13,9 @@
 #   make plots     the datasheet's plots (doc/*.png) from the runs in build/typical
 #   make test      the project's own tests (pytest)
 #   make check     the tests and signoff run on every configuration in signoff/ (what CI runs)
-#   make mismatch-hot   30 fixed-seed mismatch samples of the tone bench at ss_hot (outside CI)
+#   make mismatch-hot   30 fixed-seed mismatch samples of the tone bench at ss_hot, with the
+#                       common modes, on MISMATCH_JOBS cores, in build/mismatch_hot (outside CI)
+#   make mismatch-cold  the same at ss_cold, in build/mismatch_cold (outside CI)
 #   make crossings      each block's shortest bench at the four corner crossings (outside CI)
 #   make sweep-amplitude   the tone bench at 0.5 to 1.7 Vppd at tt (outside CI)
 #   make sweep-cm          the tone bench with the input common mode at VDDA/2 and +/-0.2 V (outside CI)
@@ -93,10 +95,15 @@ extract: layout
 	$(PYTHON) layout/merge_fingers.py build/extracted/kazeli_biquad.spice -o build/extracted/kazeli_biquad_merged.spice
 
 # Longer runs outside CI; their results are recorded in doc/design_review.rst.
-CROSSINGS := ss_hv_cold,ff_lv_hot,ff_rc_high,ss_rc_low
-.PHONY: mismatch-hot crossings
-mismatch-hot: all
-	signoff sim benches/mismatch_hot.toml tone --corner ss_hot --out build/mismatch_hot
+# Mismatch: the samples run side by side on MISMATCH_JOBS cores; signoff sim's log is kept
+# beside its spec/table.md and spec/values.csv, which list every sample's figures.
+MISMATCH_JOBS ?= $(shell nproc)
+MISMATCH      := mismatch-hot mismatch-cold
+CROSSINGS     := ss_hv_cold,ff_lv_hot,ff_rc_high,ss_rc_low
+.PHONY: $(MISMATCH) crossings
+$(MISMATCH): mismatch-%: all
+	set -o pipefail; signoff sim benches/mismatch_$*.toml tone --corner ss_$* -j $(MISMATCH_JOBS) \
+	  --out build/mismatch_$* 2>&1 | tee build/mismatch_$*.log
 
 crossings: all
 	signoff sim benches/crossings.toml tg_ron ota_ol ota_pm bias_start clkgen_phases settle_p2 \

@@ -13,8 +13,9 @@ Input: the table of ngspice's `wrdata` after
     set wr_singlescale
     set wr_vecnames
     wrdata FILE v(clk) v(en) v(ready) v(adcp) v(adcn)
-that is, a first line of white-space separated names (`time v(clk) v(en) ...`), then one row
-of numbers per time point, the time column first. Columns are found by name, in any order;
+(tone also needs v(vdda), v(vcm) and the common-mode pairs named below), that is, a first
+line of white-space separated names (`time v(clk) v(en) ...`), then one row of numbers per
+time point, the time column first. Columns are found by name, in any order;
 `v(clk)` and `clk` are the same name. A relative FILE is taken in $SIGNOFF_DIR when set.
 
 Sampling (the bench's ADC: 1 pF per side, tracks in P2, holds from CLK rising):
@@ -41,6 +42,10 @@ tone:     the window is nwin samples from sample r + skip, r the first sample af
                       0..nwin/2; harmonics that fold onto DC or onto m are left out, and a bin
                       reached by several harmonics is counted once
           offset_mv = 1000 * mean of the window
+          Common modes, each the mean over the window's sampling instants of the pair's
+          average less v(vdda)/2, in mV: vcm_mv (v(vcm) alone), cm_sec1_mv (xdut.xp,
+          xdut.xn: the first-order section), cm_bq1_mv (xdut.v1p, xdut.v1n: integrator 1),
+          cm_bq2_mv (outp, outn: the biquad's output, the macro's).
 response: one run holding tones of equal input peak amp (--tones: 200 kHz, then 1 MHz and/or
           3 MHz; all three by default), one window as in tone, coherent for each: with m_f
           each tone's bin, gain_200k_db = 20 log10(A(m_200k) / amp),
@@ -202,6 +207,12 @@ def sample(table, th, hold):
 
 def window(table, nwin, skip, th, hold, min_skip=MIN_SKIP):
     """The tone window: nwin samples from r + skip, r the first sample after READY rises."""
+    _, w, fs = window_edges(table, nwin, skip, th, hold, min_skip)
+    return w, fs
+
+
+def window_edges(table, nwin, skip, th, hold, min_skip=MIN_SKIP):
+    """The tone window's clock edges, its samples and fs."""
     if skip < min_skip:
         raise MeasureError("skip %d is below %d samples after READY (design review R8)" % (skip, min_skip))
     if nwin < 4:
@@ -215,7 +226,7 @@ def window(table, nwin, skip, th, hold, min_skip=MIN_SKIP):
     if start + nwin > len(y):
         raise MeasureError("%s: too few samples: window needs %d from sample %d, record has %d" % (
             table["_path"], nwin, start, len(y)))
-    return y[start:start + nwin], fs
+    return edges[start:start + nwin], y[start:start + nwin], fs
 
 
 def coherent_bin(nwin, freq, fs):
@@ -263,6 +274,29 @@ def tone(table, freq, amp, nwin=100, skip=MIN_SKIP, vdd=None, hold=3e-9, min_ski
         "thd_db": 10 * math.log10(harm / fund ** 2) if harm > 0 else -math.inf,
         "offset_mv": 1e3 * float(np.mean(w)),
     }
+
+
+# common-mode figures, columns averaged
+COMMON_MODES = (
+    ("vcm_mv",     ("vcm",)),
+    ("cm_sec1_mv", ("xdut.xp",  "xdut.xn")),
+    ("cm_bq1_mv",  ("xdut.v1p", "xdut.v1n")),
+    ("cm_bq2_mv",  ("outp",     "outn")),
+)
+
+
+def common_modes(table, nwin=100, skip=MIN_SKIP, vdd=None, hold=3e-9, min_skip=MIN_SKIP):
+    """Mean common modes about v(vdda)/2 over the tone window's sampling instants, mV."""
+    th = threshold(table, vdd)
+    edges, _, _ = window_edges(table, nwin, skip, th, hold, min_skip)
+    t = table["time"]
+    at = edges + hold
+    half = np.interp(at, t, column(table, "vdda")) / 2
+    fig = {}
+    for name, nodes in COMMON_MODES:
+        level = sum(np.interp(at, t, column(table, n)) for n in nodes) / len(nodes)
+        fig[name] = 1e3 * float(np.mean(level - half))
+    return fig
 
 
 RESPONSE_TONES = (200e3, 1e6, 3e6)
@@ -364,6 +398,7 @@ def main(argv=None):
             fig = tone(tb, a.freq, a.amp, a.nwin, a.skip, a.vdd, at)
             if a.track_end is not None:
                 fig["thd_adc_db"] = tone(tb, a.freq, a.amp, a.nwin, a.skip, a.vdd, a.hold)["thd_db"]
+            fig.update(common_modes(tb, a.nwin, a.skip, a.vdd, at))
         elif a.cmd == "response":
             if a.amp <= 0:
                 raise MeasureError("--amp must be positive")

@@ -33,27 +33,44 @@ def pwl(points, t):
     return np.interp(t, pt, pv)
 
 
+BASE = ("clk", "en", "ready", "adcp", "adcn")
+COMMON = ("vcm", "vdda", "xdut.xp", "xdut.xn", "xdut.v1p", "xdut.v1n", "outp", "outn")
+VDDA = 1.7          # off the clock's level, so that v(vdda) alone can give the reference
+
+
+def phased(s, a, t_end):
+    """PWL points: s[k] held from 1 ns after edge k, a[k] in the low phase before it."""
+    n = len(s)
+    pts = [(0, a[0])]
+    for k in range(n):
+        tk = T0 + k * T
+        pts += [(tk + 0.5 * NS, a[k]), (tk + 1 * NS, s[k]), (tk + 50.5 * NS, s[k]),
+                (tk + 51 * NS, a[k + 1] if k + 1 < n else s[k])]
+    return pts + [(t_end, s[-1])]
+
+
 def write_table(path, s, a=None, t_en=30 * NS, t_ready=None, ready_pulses=None,
-                split=(0.5, 0.5), names=("clk", "en", "ready", "adcp", "adcn"), garble=None,
-                trk_open=0.3 * NS):
+                split=(0.5, 0.5), names=BASE + COMMON, garble=None, trk_open=0.3 * NS,
+                common=None):
     """Table of len(s) clock periods; s[k] held from edge k, a[k] shown in the low phase before it.
 
     A trk column (when named) is high from 5 ns after CLK falls to trk_open before CLK rises.
+    common maps a common-mode column to its (held, low-phase) samples about VDDA/2, in V;
+    the others sit at VDDA/2 and carry the output's differential signal.
     """
     n = len(s)
     s = np.asarray(s, float)
     a = 0.5 * s if a is None else np.asarray(a, float)
-    clk, dif, trk = [], [], [(0, 0)]
+    clk, trk = [], [(0, 0)]
     for k in range(n):
         tk = T0 + k * T
         clk += [(tk - 0.5 * NS, 0), (tk + 0.5 * NS, VDD), (tk + 49.5 * NS, VDD), (tk + 50.5 * NS, 0)]
         trk += [(tk + 54.75 * NS, 0), (tk + 55.25 * NS, VDD),
                 (tk + T - trk_open - 0.25 * NS, VDD), (tk + T - trk_open + 0.25 * NS, 0)]
-        dif += [(tk + 0.5 * NS, a[k]), (tk + 1 * NS, s[k]), (tk + 50.5 * NS, s[k]),
-                (tk + 51 * NS, a[k + 1] if k + 1 < n else s[k])]
     t_end = T0 + n * T - 5 * NS
     clk = [(0, 0)] + clk + [(t_end, 0)]
-    dif = [(0, a[0])] + dif + [(t_end, s[-1])]
+    dif = phased(s, a, t_end)
+    common = common or {}
     en = [(0, 0), (t_en - 0.5 * NS, 0), (t_en + 0.5 * NS, VDD), (t_end, VDD)]
     if ready_pulses is None:
         ready_pulses = [(t_ready, t_end + 1)] if t_ready is not None else []
@@ -66,7 +83,14 @@ def write_table(path, s, a=None, t_en=30 * NS, t_ready=None, ready_pulses=None,
     t = np.array(times)
     d = pwl(dif, t)
     cols = {"clk": pwl(clk, t), "en": pwl(en, t), "ready": pwl(rdy, t),
-            "adcp": VCM + split[0] * d, "adcn": VCM - split[1] * d, "trk": pwl(trk, t)}
+            "adcp": VCM + split[0] * d, "adcn": VCM - split[1] * d, "trk": pwl(trk, t),
+            "vdda": np.full(len(t), VDDA)}
+    for c in COMMON:
+        if c == "vdda":
+            continue
+        side = {"p": 0.5, "n": -0.5}.get(c[-1], 0.0)
+        level = pwl(phased(*common[c], t_end), t) if c in common else 0.0
+        cols[c] = VDDA / 2 + level + side * d
     with open(path, "w") as f:
         f.write(" time            " + "".join("%-16s" % ("v(%s)" % c) for c in names) + "\n")
         for i in range(len(t)):
@@ -179,6 +203,86 @@ def test_tone_window_starts_after_ready(tmp_path):
     s[6 + 40] += 0.2
     f = write_table(tmp_path / "t.txt", s, t_ready=READY)
     assert measure.tone(measure.read_table(f), 200e3, 0.5)["offset_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+# ---------- R36: common modes ----------
+
+CM_KNOWN = {"vcm": 12e-3, "xdut.xp": -25e-3 + 30e-3, "xdut.xn": -25e-3 - 30e-3,
+            "xdut.v1p": 40e-3, "xdut.v1n": 40e-3, "outp": -7e-3 - 30e-3, "outn": -7e-3 + 30e-3}
+CM_FIGURES = {"vcm_mv": 12.0, "cm_sec1_mv": -25.0, "cm_bq1_mv": 40.0, "cm_bq2_mv": -7.0}
+
+
+def constant(level, n=160):
+    return np.full(n, level), np.full(n, level)
+
+
+def test_common_modes_known_answer(tmp_path):
+    # each pair 30 mV apart on top of the output's swing, VDDA at 1.7 V against a 1.8 V clock:
+    # one side alone, the sum, a doubled figure, a swapped sign or the clock as reference
+    # would each miss by 5 mV or more
+    s = sine(160, 200e3, 0.5, [(3, 0.5 * H3)])
+    common = {c: constant(v) for c, v in CM_KNOWN.items()}
+    f = write_table(tmp_path / "t.txt", s, a=s, t_ready=READY, names=TRACKED, common=common)
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5, "--track-end", 1.5e-9)
+    assert rc == 0, err
+    for name, mv in CM_FIGURES.items():
+        assert fig[name] == pytest.approx(mv, abs=1e-4), name
+    assert fig["gain_db"] == pytest.approx(0.0, abs=1e-4)
+
+
+def test_common_modes_window_and_instant(tmp_path):
+    # integrator 1 reads +40 mV at the end of the track, +60 mV while CLK is high, and
+    # +240 mV before the window: only the window's own instants give +40 mV
+    s = sine(160, 200e3, 0.5, [(3, 0.5 * H3)])
+    held, low = np.full(160, 60e-3), np.full(160, 40e-3)
+    held[:46] += 0.2
+    low[:46] += 0.2
+    common = {"xdut.v1p": (held, low), "xdut.v1n": (held, low)}
+    f = write_table(tmp_path / "t.txt", s, t_ready=READY, names=TRACKED, common=common)
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5, "--track-end", 1.5e-9)
+    assert rc == 0, err
+    assert fig["cm_bq1_mv"] == pytest.approx(40.0, abs=1e-4)
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5)
+    assert rc == 0, err
+    assert fig["cm_bq1_mv"] == pytest.approx(60.0, abs=1e-4)
+    tb = measure.read_table(f)
+    assert measure.common_modes(tb, 100, 40, hold=-1.5e-9)["cm_bq1_mv"] == pytest.approx(40.0, abs=1e-4)
+    assert measure.common_modes(tb, 100, 30, hold=-1.5e-9, min_skip=0)["cm_bq1_mv"] > 50
+
+
+@pytest.mark.parametrize("missing", COMMON)
+def test_common_modes_missing_column(tmp_path, missing):
+    f = write_table(tmp_path / "t.txt", sine(160, 200e3, 0.5, [(3, 1e-4)]), t_ready=READY,
+                    names=tuple(c for c in TRACKED if c != missing))
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5, "--track-end", 1.5e-9)
+    assert rc != 0 and fig == {} and "v(%s)" % missing in err
+
+
+@pytest.mark.parametrize("text,msg", [("abc", "not a number"), ("nan", "NaN"), ("", "fields")])
+def test_common_modes_garbled_column(tmp_path, text, msg):
+    f = write_table(tmp_path / "t.txt", sine(160, 200e3, 0.5, [(3, 1e-4)]), t_ready=READY,
+                    names=TRACKED)
+    with open(f) as h:
+        lines = h.readlines()
+    fields = lines[900].split()
+    fields[TRACKED.index("xdut.v1n") + 1] = text
+    lines[900] = " " + " ".join(fields) + "\n"
+    with open(f, "w") as h:
+        h.writelines(lines)
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5, "--track-end", 1.5e-9)
+    assert rc != 0 and fig == {} and msg in err
+
+
+def test_common_modes_misnamed_column(tmp_path):
+    # a probe written under another node's name is missing, not read as zero
+    f = write_table(tmp_path / "t.txt", sine(160, 200e3, 0.5, [(3, 1e-4)]), t_ready=READY,
+                    names=TRACKED)
+    with open(f) as h:
+        text = h.read()
+    with open(f, "w") as h:
+        h.write(text.replace("v(xdut.xp)", "v(xdut.x1p)", 1))
+    rc, fig, err = run("tone", f, "--freq", 200e3, "--amp", 0.5, "--track-end", 1.5e-9)
+    assert rc != 0 and fig == {} and "v(xdut.xp)" in err
 
 
 # ---------- R8: the start transient ----------
@@ -417,10 +521,13 @@ def test_signoff_dir(tmp_path, monkeypatch):
     assert measure.read_table("t.txt")["_path"] == os.path.join(str(tmp_path), "t.txt")
 
 
+FIELDS = len(BASE + COMMON)
+
+
 @pytest.mark.parametrize("line,text,msg", [
     (50, " 1.0e-06 0.9 0.9\n", "fields"),
-    (50, " 1.0e-06 0.9 abc 0.9 0.9 0.9\n", "not a number"),
-    (50, " 1.0e-06 0.9 nan 0.9 0.9 0.9\n", "NaN"),
+    (50, " 1.0e-06 0.9 abc" + " 0.9" * (FIELDS - 2) + "\n", "not a number"),
+    (50, " 1.0e-06 0.9 nan" + " 0.9" * (FIELDS - 2) + "\n", "NaN"),
     (0, " 0.0 1.8 0 0 0.9 0.9\n", "wr_vecnames"),
 ])
 def test_garbled(tmp_path, line, text, msg):
@@ -432,7 +539,7 @@ def test_garbled(tmp_path, line, text, msg):
 
 def test_missing_column(tmp_path):
     f = write_table(tmp_path / "t.txt", sine(160, 200e3, 0.5, [(3, 1e-4)]), t_ready=READY,
-                    names=("clk", "en", "ready", "adcp"))
+                    names=("clk", "en", "ready", "adcp") + COMMON)
     rc, _, err = run("tone", f, "--freq", 200e3, "--amp", 0.5)
     assert rc != 0 and "adcn" in err
 
@@ -456,7 +563,7 @@ def test_ngspice_header_form(tmp_path):
 
 # ---------- R11: the filter's own sample at the end of the ADC's track ----------
 
-TRACKED = ("clk", "en", "ready", "adcp", "adcn", "trk")
+TRACKED = BASE + ("trk",) + COMMON
 
 
 def test_track_end_is_the_filters_sample(tmp_path):

@@ -133,8 +133,13 @@ Set up and run the tests and the sign-off (what `.ci/run` runs):
 configuration in `signoff/`, then prints `signoff/pending`. One bench at one corner while
 working: `signoff sim signoff/kazeli.toml BENCH --corner tt`. `make layout` draws the core
 into build/gds/kazeli_biquad.gds and `make extract` writes the netlist that every bench
-simulates (build/extracted/kazeli_biquad_merged.spice); `make mismatch-hot` (30 mismatch samples at ss_hot) and
-`make crossings` (the corner crossings) are longer runs outside CI, as are `make
+simulates (build/extracted/kazeli_biquad_merged.spice). `make mismatch-hot` and
+`make mismatch-cold` run 30 mismatch samples of the tone bench at ss_hot and at ss_cold, side
+by side on `MISMATCH_JOBS` cores (default: all of them). Each sample's gain and THD are listed beside
+the common modes of VCM and of each OTA's output about VDDA/2 in
+build/mismatch_hot/spec/values.csv (build/mismatch_cold for ss_cold), and signoff's output is
+kept in build/mismatch_hot.log and build/mismatch_cold.log. These and `make crossings` (the
+corner crossings) are longer runs outside CI, as are `make
 sweep-amplitude` (the tone bench from 0.5 to 1.7 Vppd) and `make sweep-cm` (the input common
 mode at VDDA/2 and 0.2 V either side), through `signoff sim --at`, three simulations at a time
 (`SWEEP_JOBS`). Block

@@ -308,3 +308,43 @@ that showed them; all are schematic runs (no layout exists yet).
 - Cause: the deck powers the sequencer from VDDD alone, and a row whose deck does not use the
   corner's vdd must say why.
 - Fix: the row seq_power gives that reason; the next CI passed.
+
+## OTA headroom: wider PMOS cascodes alone gained nothing at ss_hot
+- Failed: kazeli_ota with its PMOS cascodes M8/M9 doubled (96/0.5) read a_035_db 47.6 at
+  ss_hot against 47.8 dB before (benches/ota_ol.sp, OTA bench at ss_hot).
+- Cause: the cascode's lower Vsg moved the folding nodes down with it (1.32 to 1.27 V), so the
+  cascode still left saturation with the output at VCM + 0.35 V; the NMOS cascodes on the other
+  side sat at the same knee (0.135 V across M11 against a 0.17 V Vdsat).
+- Fix: every device of the output stack at about half the current density (PMOS unit 18/0.75,
+  cascodes 144/0.5 and 96/1), with VCP raised by its diode (MB9 10/2) and VCN lowered (MB7 2/2)
+  to centre the stack: a_035_db 63.3 dB at ss_hot.
+
+## Bias: a lower VCN raised every OTA current
+- Failed: VCN lowered by a wider diode MB7 (2/2) cut the OTA's A0 at ss_hot from 66.2 to
+  59.6 dB and raised its current by 6% (OTA bench).
+- Cause: VCN is also the gate of the reference cascode MB2, so MB1's drain fell below the sinks'
+  and VBN rose to keep 10 uA; the sinks went into triode.
+- Fix: MB2 at the density of the OTA's NMOS cascodes (11/1), so that MB1 and the sinks see one
+  drain voltage.
+
+## OTA headroom: 10 uA bias units lost THD
+- Failed: the widened output stack with the bias unit back at 10 uA reached a_035_db 64.8 dB at
+  ss_hot, but the whole filter's THD there stayed at -62.6 dBc (tone bench at ss_hot, the
+  biquad's extraction with the new device sizes on the old wiring), against -69.6 dBc at
+  13.3 uA units.
+- Cause: at the lower current the drawn core's wiring costs settling at ss_hot (C1).
+- Fix: the 13.3 uA unit is kept; the current comes down only with the layout fix of C1.
+
+## OTA: reset-state phase margin with the wider output stack
+- Failed: the OTA's phase margin as a follower on 0.5 pF (load state c of benches/ota_pm.sp) fell
+  from 69.7 to 59.6 deg at tt and 58.1 deg at ff_hot.
+- Cause: the wider cascodes and sources put about three times the capacitance on the folding
+  nodes, whose pole sits near the reset loop's 250 MHz crossover.
+- Fix: compensation 0.65 pF a side (MIM 18 x 18) against 0.4 pF: 63.0 deg at ff_hot, and the CM
+  loop's margin up from 71 to 78 deg.
+
+## OTA CMFB: mirror cascodes starved by the lower VCN
+- Failed: with VCN lowered, the output common mode sat 15 mV below VCM at ss_cold (cm_out_v
+  0.795 V, OTA bench).
+- Cause: the CMFB mirror's cascodes M30/M31 (2/0.5) left 0.08 V across the mirror M32/M33.
+- Fix: M30/M31 at the NMOS cascodes' density (14/1): 2.1 mV low at ss_cold.
