@@ -348,3 +348,12 @@ that showed them; all are schematic runs (no layout exists yet).
   0.795 V, OTA bench).
 - Cause: the CMFB mirror's cascodes M30/M31 (2/0.5) left 0.08 V across the mirror M32/M33.
 - Fix: M30/M31 at the NMOS cascodes' density (14/1): 2.1 mV low at ss_cold.
+
+## DR fault: the old VCN width moved nothing
+- Failed: with the tracking cascode bias (MB2 at the NMOS cascodes' density), a VCN diode of
+  4 to 8 um instead of 2 um cost the OTA's gain a few dB at the largest swing and left the
+  model's dynamic range at ss_hot at 71.0 to 72.4 dB against 71.6 dB (model bench at ss_hot,
+  the biquad's extraction with the new device sizes on the old wiring).
+- Cause: MB1 now follows the sinks' drain voltage, so a lower VCN raises the bias currents
+  before it starves the sinks; the swing holds until the sinks leave saturation together.
+- Fix: the fault is sized past that point: 13 um cost 9.2 dB at ss_hot (12 um cost 4.0 dB).
