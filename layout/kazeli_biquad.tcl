@@ -138,7 +138,7 @@ set region_r_x   [expr {$switch_x + 9.1 + 1.0}]
 set g_shield_x   [expr {$region_r_x + 17 * $pitch + 0.4}]
 set g_slot_x     [expr {$g_shield_x + 1.4}]
 set ota_x        [expr {$g_slot_x + 4 * $pitch + 2.0}]
-set ota_y1       -24.0
+set ota_y1       -14.0            ;# OTA1 high: shorter virtual-ground wires
 set ota_gap      10.0
 set inverter_y   -23.0
 

@@ -8,6 +8,45 @@ namespace eval ota {
     variable x0     38.5        ;# mirror axis
     variable width  77.0
     variable dev    {}          ;# device name -> geometry in cell coordinates
+
+    # Drawn sizes, as in cells/kazeli_ota.sch: finger width, length, fingers.
+    # PAIR is M1 and M2 with one dummy at each end, TSA..TRB two bias units
+    # each (M18..M25), M26 holds M26 and M27.
+    variable size {
+        M3    4     1     16
+        M12   4     1     6
+        M13   4     1     6
+        TSA   4     1     2
+        TRA   4     1     2
+        TSB   4     1     2
+        TRB   4     1     2
+        PAIR  7.5   0.5   18
+        M10   12    1     8
+        M11   12    1     8
+        M32   4     1     1
+        M33   4     1     1
+        M30   7     1     2
+        M31   7     1     2
+        M14   10    0.9   1
+        M15   10    0.9   1
+        M16   10    0.9   1
+        M17   10    0.9   1
+        M8    6     0.5   24
+        M9    6     0.5   24
+        M28   6     0.5   3
+        M29   6     0.5   3
+        M26   9     0.75  8
+        M4    9     0.75  12
+        M5    9     0.75  12
+        M6    9     0.75  16
+        M7    9     0.75  16
+    }
+    variable resistor {w 0.35 l 10 nx 10}   ;# R1, R2: segments in series
+    variable cap      18.0                  ;# C1, C2: side of the MiM square
+    variable gap      0.78                  ;# guard ring to guard ring
+
+    # input pair, pairs of drain-sharing fingers from the left (A = M1, B = M2)
+    variable pattern  {B A A B A B B A}
 }
 
 # ==========================================================================
@@ -112,10 +151,30 @@ proc ota::place {name gencell x y params {orient 0}} {
     select clear
 }
 
+# Finger width, length and fingers of a device from the size table
+proc ota::size {name} {
+    variable size
+    set i [lsearch -exact $size $name]
+    if {$i < 0 || $i % 4 != 0} { error "kazeli_ota: no size for $name" }
+    return [lrange $size [expr {$i + 1}] [expr {$i + 3}]]
+}
+
+# Guard-ring half width and half height of a device before it is placed
+proc ota::rx {name kind} {
+    lassign [size $name] w l nf
+    return [dict get [mosgeo $kind $w $l $nf 1 1] rx]
+}
+
+proc ota::ry {name kind topc botc} {
+    lassign [size $name] w l nf
+    return [dict get [mosgeo $kind $w $l $nf $topc $botc] ry]
+}
+
 # MOSFET with guard ring; remembers the geometry shifted to (dx, y) about the axis
-proc ota::mos {name gencell kind dx y w l nf topc botc ring} {
+proc ota::mos {name gencell kind dx y topc botc ring} {
     variable x0
     variable dev
+    lassign [size $name] w l nf
     set x [expr {$x0 + $dx}]
     set params [list w $w l $l nf $nf m 1 guard 1 full_metal 1 \
         topc $topc botc $botc viasrc 100 viadrn 100 viagate 100 {*}$ring]
@@ -130,6 +189,12 @@ proc ota::mos {name gencell kind dx y w l nf topc botc ring} {
     dict set d rx [dict get $g rx]
     dict set d ry [dict get $g ry]
     dict set dev $name $d
+}
+
+# Mirrored device pair: left at -dx, right at +dx
+proc ota::twins {left right gencell kind dx y topc botc ring} {
+    mos $left  $gencell $kind [expr {-$dx}] $y $topc $botc $ring
+    mos $right $gencell $kind $dx $y $topc $botc $ring
 }
 
 proc ota::get {name key} {
@@ -198,6 +263,10 @@ proc ota::odds {n} {
     return $r
 }
 
+proc ota::last {name} {
+    return [expr {[llength [get $name cols]] - 1}]
+}
+
 # ==========================================================================
 # Cell
 # ==========================================================================
@@ -222,79 +291,93 @@ proc kazeli_ota_draw {} {
 
         set nring  {viagb 100 viagt 100}
         set pring  {viagb 100 viagt 100}
+        set nfet   sky130_fd_pr__nfet_01v8
+        set pfet   sky130_fd_pr__pfet_01v8
+        set native sky130_fd_pr__nfet_05v0_nvt
 
         # ------------------------------------------------------------------
         # Rows
         # ------------------------------------------------------------------
-        set y2 14.5                 ;# input pair row
-        set y3 31.5                 ;# PMOS cascodes
-        set y4 41.1                 ;# PMOS sources
+        set y2 16.4                 ;# input pair row
+        set y3 34.0                 ;# PMOS cascodes
         set yn 33.05                ;# DDA native pairs
         set yr 14.5                 ;# degeneration resistors
+
+        # channel between pair row and PMOS rows
+        set yvinn 21.2
+        set ycm   21.9
+        set yvsp  22.6
+        set ycms  23.3
+        set ycmr  24.0
+        set ycmd  24.7
+        set ycmc  25.4
+        set yvop  26.1
+        set yvon  26.8
+        set yv3   29.6              ;# VOUT up to the capacitor top plates
 
         # ------------------------------------------------------------------
         # Bottom row: tail, sinks, DDA tails (gates on top, VBN)
         # ------------------------------------------------------------------
-        set g  [mosgeo n 4 1 16 1 0]
-        set y1 [expr {1.0 + [dict get $g ry]}]
+        set y1 [expr {1.0 + [ry M3 n 1 0]}]
 
-        mos M3  sky130_fd_pr__nfet_01v8 n   0.0  $y1 4 1 16 1 0 $nring   ;# tail, 16 bias units, no cascode room
-        mos M12 sky130_fd_pr__nfet_01v8 n -16.1  $y1 4 1 6 1 0 $nring    ;# sink, 6 bias units, L 1 for rout
-        mos M13 sky130_fd_pr__nfet_01v8 n  16.1  $y1 4 1 6 1 0 $nring
+        mos   M3          $nfet n  0.0  $y1 1 0 $nring      ;# tail, 16 bias units, no cascode room
+        twins M12 M13     $nfet n 16.1  $y1 1 0 $nring      ;# sinks, 6 bias units, L 1 for rout
         # two bias units in series share the inner diffusion (SA1, RA1, SB1, RB1)
-        mos TSA sky130_fd_pr__nfet_01v8 n -30.5  $y1 4 1 2 1 0 $nring    ;# M18 M19
-        mos TRA sky130_fd_pr__nfet_01v8 n -35.0  $y1 4 1 2 1 0 $nring    ;# M20 M21
-        mos TSB sky130_fd_pr__nfet_01v8 n  30.5  $y1 4 1 2 1 0 $nring    ;# M22 M23
-        mos TRB sky130_fd_pr__nfet_01v8 n  35.0  $y1 4 1 2 1 0 $nring    ;# M24 M25
+        twins TSA TSB     $nfet n 30.5  $y1 1 0 $nring      ;# M18 M19, M22 M23
+        twins TRA TRB     $nfet n 35.0  $y1 1 0 $nring      ;# M20 M21, M24 M25
+        set n1top [ringtop M3]
 
         # ------------------------------------------------------------------
-        # Pair row: input pair, NMOS cascodes, CMFB mirror
+        # Pair row: input pair, NMOS cascodes, CMFB mirror, packed outward
         # ------------------------------------------------------------------
-        # 14 fingers: dummy, A B B A A B B A A B B A (A = M1, B = M2), dummy
-        mos PAIR sky130_fd_pr__nfet_01v8_lvt n 0.0 $y2 10 0.5 14 1 1 $nring ;# lvt: tail headroom at low VCM
-        mos M10 sky130_fd_pr__nfet_01v8 n  -8.23 $y2 8 0.5 2 0 1 $nring  ;# cascode, L 0.5 for speed
-        mos M11 sky130_fd_pr__nfet_01v8 n   8.23 $y2 8 0.5 2 0 1 $nring
-        mos M32 sky130_fd_pr__nfet_01v8 n -12.0  $y2 4 1 1 1 0 $nring    ;# mirror diode, one bias unit
-        mos M33 sky130_fd_pr__nfet_01v8 n  12.0  $y2 4 1 1 1 0 $nring    ;# mirror output
-        mos M30 sky130_fd_pr__nfet_01v8 n -15.35 $y2 2 0.5 1 0 1 $nring  ;# diode cascode, M10's density
-        mos M31 sky130_fd_pr__nfet_01v8 n  15.35 $y2 2 0.5 1 0 1 $nring  ;# output cascode
+        # eight drain-sharing pairs between two dummies, one centroid for M1 and M2
+        mos PAIR sky130_fd_pr__nfet_01v8_lvt n 0.0 $y2 1 1 $nring   ;# lvt: tail headroom at low VCM
+
+        set rb [expr {$n1top + $gap}]
+        set dx [expr {[rx PAIR n] + $gap + [rx M10 n]}]
+        twins M10 M11 $nfet n $dx [expr {$rb + [ry M10 n 0 1]}] 0 1 $nring   ;# cascodes 96/1
+        set dx [expr {$dx + [rx M10 n] + $gap + [rx M32 n]}]
+        # M32's gate row level with M30's drain, so one m2 line joins them
+        twins M32 M33 $nfet n $dx 12.0 1 0 $nring                           ;# mirror diode and output, one bias unit
+        set dx [expr {$dx + [rx M32 n] + $gap + [rx M30 n]}]
+        twins M30 M31 $nfet n $dx [expr {$rb + [ry M30 n 0 1]}] 0 1 $nring   ;# mirror cascodes, M10's density
 
         # ------------------------------------------------------------------
         # DDA: native pairs and degeneration resistors, outer columns
         # ------------------------------------------------------------------
-        mos M14 sky130_fd_pr__nfet_05v0_nvt nv -30.3 $yn 10 0.9 1 1 1 {viagb 100} ;# sense VSP, native: source above its sink
-        mos M15 sky130_fd_pr__nfet_05v0_nvt nv -35.0 $yn 10 0.9 1 1 1 {viagb 100} ;# reference VCM
-        mos M17 sky130_fd_pr__nfet_05v0_nvt nv  30.3 $yn 10 0.9 1 1 1 {viagb 100} ;# sense VSN
-        mos M16 sky130_fd_pr__nfet_05v0_nvt nv  35.0 $yn 10 0.9 1 1 1 {viagb 100} ;# reference VCM
+        twins M14 M17 $native nv 30.3 $yn 1 1 {viagb 100}   ;# sense VSP, VSN; native: source above its sink
+        twins M15 M16 $native nv 35.0 $yn 1 1 {viagb 100}   ;# reference VCM
 
         # 100 um of 0.35 um poly (about 96 kohm) as ten 10 um segments in series
-        set rpar {w 0.35 l 10 nx 10 m 1 guard 1 full_metal 1 viagb 100 viagt 100}
+        set rw [dict get $resistor w]
+        set rl [dict get $resistor l]
+        set rn [dict get $resistor nx]
+        set rpar [list w $rw l $rl nx $rn m 1 guard 1 full_metal 1 viagb 100 viagt 100]
         place R1 sky130_fd_pr__res_high_po_0p35 [expr {$X - 33.0}] $yr $rpar
         place R2 sky130_fd_pr__res_high_po_0p35 [expr {$X + 33.0}] $yr $rpar
 
         # ------------------------------------------------------------------
         # PMOS rows
         # ------------------------------------------------------------------
-        mos M8  sky130_fd_pr__pfet_01v8 p  -7.5  $y3 6 0.5 8 1 0 $pring   ;# cascode, 8 fingers for Vdsat
-        mos M9  sky130_fd_pr__pfet_01v8 p   7.5  $y3 6 0.5 8 1 0 $pring
-        mos M28 sky130_fd_pr__pfet_01v8 p  -1.6  $y3 6 0.5 1 1 0 $pring   ;# one finger of M8
-        mos M29 sky130_fd_pr__pfet_01v8 p   1.6  $y3 6 0.5 1 1 0 $pring
+        set dx [expr {0.6 + [rx M28 p]}]
+        twins M28 M29 $pfet p $dx $y3 0 1 $pring                  ;# three fingers of M8
+        set dx [expr {$dx + [rx M28 p] + $gap + [rx M8 p]}]
+        twins M8 M9   $pfet p $dx $y3 0 1 $pring                  ;# cascodes, 24 fingers for Vdsat
 
-        mos M26 sky130_fd_pr__pfet_01v8 p   0.0  $y4 9 0.75 4 0 1 $pring  ;# M26 outer, M27 inner fingers, 20 uA each
-        mos M4  sky130_fd_pr__pfet_01v8 p  -7.12 $y4 9 0.75 6 0 1 $pring  ;# fixed folding source, 60 uA
-        mos M5  sky130_fd_pr__pfet_01v8 p   7.12 $y4 9 0.75 6 0 1 $pring
-        mos M6  sky130_fd_pr__pfet_01v8 p -16.32 $y4 9 0.75 8 0 1 $pring  ;# CMFB share, 80 uA, gate CMC
-        mos M7  sky130_fd_pr__pfet_01v8 p  16.32 $y4 9 0.75 8 0 1 $pring
-
-        # compensation, 0.4 pF each: bottom plate CMC on m3, top plate VOUTP/VOUTN on m4
-        set cpar {w 14 l 14 nx 1 ny 1}
-        set yc 35.0
-        # C1 mirrored so that its bottom-plate strip faces out, clear of the VOUTP link
-        place C1 sky130_fd_pr__cap_mim_m3_1 [expr {$X - 19.07}] $yc $cpar h
-        place C2 sky130_fd_pr__cap_mim_m3_1 [expr {$X + 19.07}] $yc $cpar
+        # source row above the native pairs, its n-well clear of their HV implant
+        set rb4 [expr {max([ringtop M8] + $gap, [ringtop M14] + 1.7)}]
+        set y4  [expr {$rb4 + [ry M4 p 0 1]}]
+        mos   M26         $pfet p 0.0 $y4 0 1 $pring              ;# M26 M27 M27 M26 M26 M27 M27 M26
+        set dx [expr {[rx M26 p] + $gap + [rx M4 p]}]
+        twins M4 M5       $pfet p $dx $y4 0 1 $pring              ;# fixed folding sources
+        set dx [expr {$dx + [rx M4 p] + $gap + [rx M6 p]}]
+        twins M6 M7       $pfet p $dx $y4 0 1 $pring              ;# CMFB shares, gate CMC
 
         # one well for both PMOS rows
-        rect nwell [expr {$X - 21.6}] [expr {[ringbot M8] - 0.35}] [expr {$X + 21.6}] [expr {[ringtop M4] + 0.35}]
+        set xw3 [expr {[get M9 x] + [get M9 rx] + 0.35 - $X}]
+        set xw4 [expr {[get M7 x] + [get M7 rx] + 0.35 - $X}]
+        rect nwell [expr {$X - $xw3}] [expr {[ringbot M8] - 0.35}] [expr {$X + $xw3}] [ringbot M4]
+        rect nwell [expr {$X - $xw4}] [expr {[ringbot M4] - 0.35}] [expr {$X + $xw4}] [expr {[ringtop M4] + 0.35}]
 
         # ------------------------------------------------------------------
         # Rails and substrate ties
@@ -312,13 +395,14 @@ proc kazeli_ota_draw {} {
         tie TRB {0} bot
         tie M32 {1} bot
         tie M33 {0} bot
-        foreach d {M4 M5 M6 M7} {tie $d [evens [expr {[llength [get $d cols]] - 1}]] top}
-        tie M26 {1 3} top
+        foreach d {M4 M5 M6 M7} {tie $d [evens [last $d]] top}
+        tie M26 [odds [last M26]] top
 
-        set n1top [ringtop M3]
-        foreach {d dx} {PAIR -4.0 PAIR 0.0 PAIR 4.0 M10 0.0 M11 0.0 M32 -0.45 M33 0.45 M30 -0.6 M31 0.6} {
+        foreach {d dx} {PAIR -4.0 PAIR 0.0 PAIR 4.0 M10 0.0 M11 0.0} {
             slab [expr {[get $d x] + $dx}] $n1top [ringbot $d]
         }
+        # the mirror has no bottom-row device below it: straight to the rail
+        foreach d {M32 M33 M30 M31} {slab [get $d x] 0.6 [ringbot $d]}
         set yrb [expr {$yr - 7.645}]                             ;# resistor guard ring
         set yrt [expr {$yr + 7.645}]
         foreach s {-1 1} {
@@ -326,10 +410,7 @@ proc kazeli_ota_draw {} {
             slab [expr {$X + $s * 35.0}] $n1top $yrb
             slab [expr {$X + $s * 32.65}] $yrt [ringbot M14]
         }
-        set p2top [ringtop M8]
-        foreach {d dx} {M8 0.0 M9 0.0 M28 0.0 M29 0.0} {
-            slab [expr {[get $d x] + $dx}] $p2top [ringbot M26] 0.8
-        }
+        foreach d {M8 M9 M28 M29} {slab [get $d x] [ringtop M8] [ringbot M26] 0.8}
 
         # ------------------------------------------------------------------
         # Bottom row
@@ -343,8 +424,6 @@ proc kazeli_ota_draw {} {
         strap M3 [odds 16] 4.4                                   ;# TAIL
         strap M12 [odds 6] 2.6                                   ;# NP
         strap M13 [odds 6] 2.6                                   ;# NN
-        hwire metal2 [expr {$X - 9.2}] [col M12 5] 2.6 0.5
-        hwire metal2 [col M13 1] [expr {$X + 9.2}] 2.6 0.5
         strap TSA {2} 4.4 0.6                                    ;# SA
         strap TRA {0} 4.4 0.6                                    ;# RA
         strap TSB {0} 4.4 0.6                                    ;# SB
@@ -353,80 +432,103 @@ proc kazeli_ota_draw {} {
         # ------------------------------------------------------------------
         # Input pair
         # ------------------------------------------------------------------
-        strap PAIR {2 4 6 8 10 12} 11.5                          ;# TAIL
-        strap PAIR {3 7 11} 14.5 1.6                             ;# FP
-        strap PAIR {0 1 5 9 13 14} 17.5                          ;# FN
-        foreach dx {-3.0 -1.5 1.5 3.0} {drop [expr {$X + $dx}] 4.4 11.5}
+        set gates(A) {}
+        set gates(B) {}
+        set drains(A) {}
+        set drains(B) {}
+        set k 0
+        foreach d $pattern {
+            lappend gates($d) [expr {2 * $k + 1}] [expr {2 * $k + 2}]
+            lappend drains($d) [expr {2 * $k + 2}]
+            incr k
+        }
+        set np [last PAIR]
 
-        # dummy fingers: gate, both diffusions on FN
+        # FP below TAIL, FN above it, each beside the other device's gate line
+        set yfp2 [expr {$y2 - 1.6}]
+        set yfn2 [expr {$y2 + 1.6}]
+        strap PAIR [concat 0 [odds $np] $np] $y2                 ;# TAIL, with the dummies' outer diffusion
+        strap PAIR $drains(B) $yfp2                              ;# FP
+        strap PAIR $drains(A) $yfn2                              ;# FN
+        # TAIL up from the tail, outside both drain straps
+        foreach j [list 0 1 [expr {$np - 1}] $np] {drop [col PAIR $j] 4.4 $y2}
+
+        # dummies: gate and both diffusions on TAIL. With the gate on VSS a dummy
+        # is a TAIL-to-TAIL device that LVS keeps and the schematic lacks.
         set yt [get PAIR top]
-        foreach {j i} {0 0 14 13} {
+        foreach {j i} [list 0 0 $np [expr {$np - 1}]] {
             set xc [col PAIR $j]
             set xg [gate PAIR $i]
             rect metal1 [expr {$xc - 0.115}] [expr {[get PAIR dhi] - 0.2}] [expr {$xc + 0.115}] [expr {$yt + 0.115}]
             rect metal1 [expr {min($xc, $xg) - 0.115}] [expr {$yt - 0.115}] [expr {max($xc, $xg) + 0.115}] [expr {$yt + 0.115}]
         }
 
-        gatestrap PAIR {1 4 5 8 9 12} bot 0 [expr {[gate PAIR 12] + 0.2}]                 ;# VINP
-        gatestrap PAIR {2 3 6 7 10 11} top [expr {$X - 6.0}] [expr {[gate PAIR 11] + 0.2}] ;# VINN
+        set ga [lsort -integer $gates(A)]
+        set gb [lsort -integer $gates(B)]
+        set xvinn [expr {[gate PAIR [lindex $gb 0]] - 0.2}]
+        gatestrap PAIR $ga bot 0 [expr {[gate PAIR [lindex $ga end]] + 0.2}]          ;# VINP
+        gatestrap PAIR $gb top $xvinn [expr {[gate PAIR [lindex $gb end]] + 0.2}]     ;# VINN
 
         # ------------------------------------------------------------------
         # Cascodes and sinks
         # ------------------------------------------------------------------
-        foreach {d s} {M10 -1 M11 1} {
-            strap $d {0 2} 12.5 0.5                              ;# NP, NN
-            strap $d {1} 17.0 0.3                                ;# VOUTP, VOUTN
-            gatestrap $d {0 1} bot [expr {[gate $d 0] - 0.2}] [expr {[gate $d 1] + 0.2}]
-            drop [get $d x] [get $d bot] 7.45                     ;# VCN
-            drop [expr {$X + $s * 9.4}] 2.6 12.5
+        set yvcn [get M10 bot]
+        set ynp  [expr {$yvcn + 1.05}]
+        set yvo2 [expr {[get M10 dhi] - 0.6}]
+        foreach d {M10 M11} {
+            strap $d [evens [last $d]] $ynp                      ;# NP, NN
+            strap $d [odds [last $d]] $yvo2                      ;# VOUTP, VOUTN
+            drop [get $d x] 2.6 $ynp
         }
-        hwire metal2 [expr {$X - 15.55}] [expr {$X + 15.55}] 7.45 0.4   ;# VCN
+        foreach d {M10 M11 M30 M31} {foreach x [get $d gates] {via1 $x $yvcn}}
+        hwire metal2 [expr {[gate M30 0] - 0.2}] [expr {[gate M31 end] + 0.2}] $yvcn 0.4   ;# VCN
 
         # ------------------------------------------------------------------
         # CMFB mirror
         # ------------------------------------------------------------------
-        set ycmd 24.7
-        set ycmc 25.4
+        set ym [get M32 top]
+        set ys 11.0
         foreach {diode casc s} {M32 M30 -1 M33 M31 1} {
-            set xo [col $diode [expr {$s < 0 ? 0 : 1}]]
-            set xi [col $casc  [expr {$s < 0 ? 1 : 0}]]
-            via1 $xo $y2
-            via1 $xi $y2
-            hwire metal2 [expr {min($xo, $xi) - 0.2}] [expr {max($xo, $xi) + 0.2}] $y2 0.5   ;# CMDS, CMCS
-            stack [get $diode x] [get $diode top]
-            drop [get $diode x] [get $diode top] $ycmd                  ;# CMD to the gates
-            stack [get $casc x] [get $casc bot]
-            drop [get $casc x] [get $casc bot] 7.45                     ;# VCN
-            set xd [col $casc [expr {$s < 0 ? 0 : 1}]]
-            stack $xd 15.2
-            drop $xd 15.2 [expr {$s < 0 ? $ycmd : $ycmc}]              ;# CMD, CMC drains
+            set xs [list [col $casc 0] [col $casc 2] [col $diode [expr {$s < 0 ? 0 : 1}]]]
+            foreach x $xs {via1 $x $ys}
+            hwire metal2 [expr {[::tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}] $ys 0.5   ;# CMDS, CMCS
+            set xg [get $diode x]
+            set xd [col $casc 1]
+            via1 $xg $ym
+            drop $xg $ym $ycmd                                   ;# CMD to the gates
+            via1 $xd $ym
+            if {$s < 0} {
+                hwire metal2 [expr {$xd - 0.2}] [expr {$xg + 0.2}] $ym 0.4   ;# CMD, M30's drain
+            } else {
+                via2 $xd $ym                                     ;# CMC, M31's drain
+            }
         }
+        set xcmc [expr {[col M31 1] - $X}]
 
         # ------------------------------------------------------------------
         # DDA
         # ------------------------------------------------------------------
-        set ytr [expr {$yr + 5.4}]
         foreach s {-1 1} {
-            set rx [expr {$X + $s * 33.0}]
-            for {set i 0} {$i < 10} {incr i} {lappend seg($s) [expr {$rx - 3.735 + $i * 0.83}]}
-            for {set i 0} {$i < 9} {incr i} {
+            set rx0 [expr {$X + $s * 33.0}]
+            set rp  [expr {$rw + 0.48}]
+            set seg($s) {}
+            for {set i 0} {$i < $rn} {incr i} {
+                lappend seg($s) [expr {$rx0 + ($i - ($rn - 1) / 2.0) * $rp}]
+            }
+            for {set i 0} {$i < $rn - 1} {incr i} {
                 set xa [lindex $seg($s) $i]
                 set xb [lindex $seg($s) [expr {$i + 1}]]
-                set ye [expr {$i % 2 == 0 ? $yr - 6.0 : $yr + 6.0}]
+                set ye [expr {$i % 2 == 0 ? $yr - $rl / 2.0 - 1.0 : $yr + $rl / 2.0 + 1.0}]
                 rect metal1 [expr {$xa - 0.125}] [expr {$ye - 0.5}] [expr {$xb + 0.125}] [expr {$ye + 0.5}]
             }
         }
 
-        set ycm  21.9
-        set yvsp 22.6
-        set ycms 23.3
-        set ycmr 24.0
         foreach {sense ref s tail1 tail2} {M14 M15 -1 TSA TRA M17 M16 1 TSB TRB} {
             # source side of the sense device meets the inner resistor end
             set xsense [expr {$X + $s * 28.7}]
             set xref   [expr {$X + $s * 36.7}]
-            set xin    [lindex $seg($s) [expr {$s < 0 ? 9 : 0}]]
-            set xout   [lindex $seg($s) [expr {$s < 0 ? 0 : 9}]]
+            set xin    [lindex $seg($s) [expr {$s < 0 ? $rn - 1 : 0}]]
+            set xout   [lindex $seg($s) [expr {$s < 0 ? 0 : $rn - 1}]]
             via1 $xin 19.9
             hwire metal2 [expr {min($xin, $xsense) - 0.2}] [expr {max($xin, $xsense) + 0.2}] 19.9 0.36
             drop $xsense 4.4 30.0
@@ -449,112 +551,149 @@ proc kazeli_ota_draw {} {
             }
 
             stack [get $sense x] [get $sense bot]
-            drop [get $sense x] [get $sense bot] [expr {$s < 0 ? $yvsp : 21.2}]   ;# VSP, VSN
+            drop [get $sense x] [get $sense bot] [expr {$s < 0 ? $yvsp : $yvinn}]   ;# VSP, VSN
             stack [get $ref x] [get $ref bot]
-            drop [get $ref x] [get $ref bot] $ycm                                  ;# VCM
+            drop [get $ref x] [get $ref bot] $ycm                                   ;# VCM
         }
 
         # ------------------------------------------------------------------
-        # PMOS rows
+        # PMOS cascodes
         # ------------------------------------------------------------------
-        strap M8 [evens 8] 33.0                                  ;# FP
-        strap M9 [evens 8] 33.0                                  ;# FN
-        strap M8 [odds 8] 29.3                                   ;# VOUTP
-        strap M9 [odds 8] 29.3                                   ;# VOUTN
-        set yvcp [get M8 top]
+        set yvcp [get M8 bot]
+        set yvo3 [expr {$yvcp + 0.85}]
+        set yfp3 [expr {[get M8 dhi] - 0.6}]
+
+        # FP and FN rise beside the pair, clear of the other drain strap
+        set xfp [col PAIR 3]
+        set xfn [col PAIR [expr {$np - 3}]]
+
+        foreach {d s xf} [list M8 -1 $xfp M9 1 $xfn] {
+            set n [last $d]
+            strap $d [odds $n] $yfp3                             ;# FP, FN
+            hwire metal2 [col $d [expr {$s < 0 ? $n - 1 : 1}]] [expr {$xf - $s * 0.2}] $yfp3 0.5
+            strap $d [evens $n] $yvo3                            ;# VOUTP, VOUTN
+        }
+        strap M28 {0 2} $yfp3                                    ;# CMS
+        strap M28 {1 3} $yvo3                                    ;# CMD
+        strap M29 {1 3} $yfp3                                    ;# CMR
+        strap M29 {0 2} $yvo3                                    ;# CMC
         foreach d {M8 M28 M29 M9} {foreach x [get $d gates] {via1 $x $yvcp}}
-        hwire metal2 [expr {$X - 10.85}] [expr {$X + 10.85}] $yvcp 0.36           ;# VCP
+        hwire metal2 [expr {[gate M8 0] - 0.2}] [expr {[gate M9 end] + 0.2}] $yvcp 0.36   ;# VCP
 
-        strap M4 [odds 6] 41.5 0.0
-        strap M6 [odds 8] 41.5 0.0
-        hwire metal2 [col M6 1] [expr {$X - 4.2}] 41.5 0.5      ;# FP
-        strap M5 [odds 6] 41.5 0.0
-        strap M7 [odds 8] 41.5 0.0
-        hwire metal2 [expr {$X + 4.2}] [col M7 7] 41.5 0.5      ;# FN
-        strap M26 {0 4} 42.8                                     ;# CMS
-        strap M26 {2} 40.0
-        hwire metal2 [expr {$X - 0.2}] [expr {$X + 2.2}] 40.0 0.5   ;# CMR
-        set yvbp [get M4 bot]
+        # ------------------------------------------------------------------
+        # PMOS sources
+        # ------------------------------------------------------------------
+        set yvbp  [get M4 bot]
+        set yfp4  [expr {$y4 + 0.1}]
+        set ycms4 [expr {$y4 + 1.6}]
+        set ycmr4 [expr {$y4 - 1.9}]
+        foreach {src share s xf} [list M4 M6 -1 $xfp M5 M7 1 $xfn] {
+            strap $src [odds [last $src]] $yfp4 0.0
+            strap $share [odds [last $share]] $yfp4 0.0
+            set xo [col $share [expr {$s < 0 ? 1 : [last $share] - 1}]]
+            hwire metal2 $xo [expr {$xf - $s * 0.2}] $yfp4 0.5    ;# FP, FN
+        }
+        set xcms [col M28 0]
+        set xcmr [col M29 3]
+        strap M26 {0 4 8} $ycms4                                 ;# CMS
+        strap M26 {2 6} $ycmr4                                   ;# CMR
+        hwire metal2 [col M26 6] [expr {$xcmr + 0.2}] $ycmr4 0.5
+
         foreach d {M4 M26 M5} {foreach x [get $d gates] {via1 $x $yvbp}}
-        hwire metal2 [expr {$X - 10.0}] [expr {$X + 10.0}] $yvbp 0.36            ;# VBP
-
-        # CMC gates reach the capacitor plate beside the MiM area: no via2 may sit under it
-        foreach {d s} {M6 -1 M7 1} {
+        hwire metal2 [expr {[gate M4 0] - 0.2}] [expr {[gate M5 end] + 0.2}] $yvbp 0.36   ;# VBP
+        foreach d {M6 M7} {
             foreach x [get $d gates] {via1 $x $yvbp}
-            hwire metal2 [gate $d [expr {$s < 0 ? 0 : 7}]] [expr {$X + $s * 10.75}] $yvbp 0.36   ;# CMC
-            via2 [expr {$X + $s * 10.9}] $yvbp
-            rect metal3 [expr {$X + $s * 11.35}] [expr {$yvbp - 0.25}] [expr {$X + $s * 10.7}] [expr {$yvbp + 0.25}]
-        }
-
-        # M28, M29: drains CMD, CMC; sources CMS, CMR
-        stack [col M28 0] 31.0
-        drop [col M28 0] $ycms 42.8
-        via2 [col M28 0] 31.0
-        stack [col M28 1] 30.0
-        drop [col M28 1] 30.0 $ycmd
-        stack [col M29 1] 31.0
-        drop [col M29 1] $ycmr 40.0
-        via2 [col M29 1] 31.0
-        stack [col M29 0] 30.0
-        drop [col M29 0] 30.0 $ycmc
-
-        # FP, FN, VOUTP, VOUTN verticals
-        foreach s {-1 1} {
-            set xf [expr {$X + $s * 4.5}]
-            drop $xf [expr {$s < 0 ? 14.5 : 17.5}] 41.5
-            via2 $xf 33.0
-            set xo [expr {$X + $s * 8.23}]
-            vwire metal3 $xo 17.0 31.6 0.3
-            via2 $xo 17.0
-            via2 $xo 29.3
-            via2 $xo [expr {$s < 0 ? 26.1 : 26.8}]
+            hwire metal2 [expr {[gate $d 0] - 0.2}] [expr {[gate $d end] + 0.2}] $yvbp 0.36  ;# CMC
         }
 
         # ------------------------------------------------------------------
-        # Channel between pair row and PMOS rows
+        # Verticals
         # ------------------------------------------------------------------
-        hwire metal2 0 [expr {$X - 5.8}] 21.2 0.4                ;# VINN
-        drop [expr {$X - 6.0}] [get PAIR top] 21.2
-        hwire metal2 [expr {$X + 30.1}] $W 21.2 0.4              ;# VSN
+        # FN's wire starts level with FP's, below its own strap, so that both
+        # folding nodes carry the same metal and cross the same lines
+        foreach xf [list $xfp $xfn] {
+            vwire metal3 $xf $yfp2 $yfp4 0.3
+            via2 $xf $yfp3
+            via2 $xf $yfp4
+        }
+        via2 $xfp $yfp2
+        via2 $xfn $yfn2
+
+        drop $xcms $ycms $ycms4                                  ;# CMS: DDA sense drains, M28, M26
+        via2 $xcms $yfp3
+        drop $xcmr $ycmr $ycmr4                                  ;# CMR: DDA reference drains, M29, M27
+        via2 $xcmr $yfp3
+        drop [col M28 1] $yvo3 $ycmd                             ;# CMD
+        drop [col M29 2] $yvo3 $ycmc                             ;# CMC
+
+        foreach {d s yline} [list M10 -1 $yvop M11 1 $yvon] {
+            set xo [col $d [expr {$s < 0 ? 5 : 3}]]
+            vwire metal3 $xo $yvo2 $yvo3 0.3                     ;# VOUTP, VOUTN
+            via2 $xo $yvo2
+            via2 $xo $yline
+            via2 $xo $yvo3
+        }
+
+        # ------------------------------------------------------------------
+        # Channel
+        # ------------------------------------------------------------------
+        hwire metal2 0 [expr {$xvinn + 0.2}] $yvinn 0.4           ;# VINN
+        drop $xvinn [get PAIR top] $yvinn
+        hwire metal2 [expr {$X + 30.1}] $W $yvinn 0.4            ;# VSN
         hwire metal2 [expr {$X - 35.2}] [expr {$X + 35.2}] $ycm 0.4     ;# VCM
         hwire metal2 [expr {$X - 30.5}] $W $yvsp 0.4             ;# VSP
         hwire metal2 [expr {$X - 29.8}] [expr {$X + 29.8}] $ycms 0.4    ;# CMS
         hwire metal2 [expr {$X - 34.5}] [expr {$X + 34.5}] $ycmr 0.4    ;# CMR
-        hwire metal2 [expr {[col M30 0] - 0.2}] [expr {[get M33 x] + 0.2}] $ycmd 0.4   ;# CMD
-        hwire metal2 [expr {$X - 13.2}] [expr {[col M31 1] + 0.2}] $ycmc 0.4   ;# CMC
-        hwire metal2 [expr {$X - 8.43}] $W 26.1 0.4              ;# VOUTP
-        hwire metal2 [expr {$X + 8.03}] $W 26.8 0.4              ;# VOUTN
+        hwire metal2 [expr {[get M32 x] - 0.2}] [expr {[get M33 x] + 0.2}] $ycmd 0.4   ;# CMD
+        hwire metal2 [expr {$X - $xcmc - 0.2}] [expr {$X + $xcmc + 0.2}] $ycmc 0.4     ;# CMC
+        hwire metal2 [expr {[col M10 5] - 0.2}] $W $yvop 0.4     ;# VOUTP
+        hwire metal2 [expr {[col M11 3] - 0.2}] $W $yvon 0.4     ;# VOUTN
 
         # ------------------------------------------------------------------
         # Compensation capacitors
         # ------------------------------------------------------------------
+        # Over the PMOS rows, 1.34 um clear of the m3 beside and below them
+        # (capm.11); the generator's MiM square sits 0.73 um off its origin.
+        set xcapm [expr {$xfn - $X + 2.36}]                      ;# inner MiM edge
+        set xc [expr {$xcapm + $cap / 2.0 + 0.73}]
+        set yc [expr {$yvo3 + 1.64 + $cap / 2.0}]
+        set cpar [list w $cap l $cap nx 1 ny 1]
+        # C1 mirrored so that its bottom-plate strip faces out, like C2's
+        place C1 sky130_fd_pr__cap_mim_m3_1 [expr {$X - $xc}] $yc $cpar h
+        place C2 sky130_fd_pr__cap_mim_m3_1 [expr {$X + $xc}] $yc $cpar
+
+        # bottom plates: CMC from the channel, the M6/M7 gates by a via2 in the strip
+        set ypl [expr {$yc - $cap / 2.0 + 0.1}]
+        vwire metal3 [expr {$X - $xcmc}] $ycmc $ypl 0.3
+        vwire metal3 [expr {$X + $xcmc}] $ym $ypl 0.3
         foreach s {-1 1} {
-            set xd [expr {$X + $s * 13.0}]
-            vwire metal3 $xd $ycmc [expr {$yc - 6.5}] 0.4
-            via2 $xd $ycmc
-            set xo [expr {$X + $s * 8.23}]
-            via3 $xo 31.45
-            rect metal4 [expr {$X + $s * 13.3}] 31.25 [expr {$xo - $s * 0.2}] 31.65
+            via2 [expr {$X + $s * $xcmc}] $ycmc
+            via2 [expr {$X + $s * $xcmc}] $yvbp
+        }
+
+        # top plates: VOUTP, VOUTN on m4
+        foreach {d s} {M10 -1 M11 1} {
+            set xo [col $d [expr {$s < 0 ? 5 : 3}]]
+            via3 $xo $yv3
+            rect metal4 [expr {$xo - 0.2}] [expr {$yv3 - 0.2}] [expr {$xo + 0.2}] [expr {$yc - $cap / 2.0 + 0.7}]
         }
 
         # ------------------------------------------------------------------
         # Pins
         # ------------------------------------------------------------------
-        foreach {name dx} {VCM -26.0 VBN -12.5 VCP -7.0 VBP 7.0 VCN 12.5} {
+        foreach {name dx y} [list VCM -26.0 $ycm VBN -12.5 $yvbn VCP -8.0 $yvcp VBP 0.0 $yvbp VCN 12.5 $yvcn] {
             set x [expr {$X + $dx}]
             pin $name metal3 [expr {$x - 0.2}] 1.3 [expr {$x + 0.2}] 2.3
-        }
-        foreach {dx y} [list -26.0 $ycm -12.5 $yvbn -7.0 $yvcp 7.0 $yvbp 12.5 7.45] {
-            vwire metal3 [expr {$X + $dx}] 0 $y 0.4
-            via2 [expr {$X + $dx}] $y
+            vwire metal3 $x 0 $y 0.4
+            via2 $x $y
         }
 
         pin VINP  metal2 0 [expr {[get PAIR bot] - 0.18}] 1.0 [expr {[get PAIR bot] + 0.18}]
-        pin VINN  metal2 0 21.0 1.0 21.4
-        pin VOUTP metal2 [expr {$W - 1.0}] 25.9 $W 26.3
-        pin VOUTN metal2 [expr {$W - 1.0}] 26.6 $W 27.0
-        pin VSP   metal2 [expr {$W - 1.0}] 22.4 $W 22.8
-        pin VSN   metal2 [expr {$W - 1.0}] 21.0 $W 21.4
+        pin VINN  metal2 0 [expr {$yvinn - 0.2}] 1.0 [expr {$yvinn + 0.2}]
+        pin VOUTP metal2 [expr {$W - 1.0}] [expr {$yvop - 0.2}] $W [expr {$yvop + 0.2}]
+        pin VOUTN metal2 [expr {$W - 1.0}] [expr {$yvon - 0.2}] $W [expr {$yvon + 0.2}]
+        pin VSP   metal2 [expr {$W - 1.0}] [expr {$yvsp - 0.2}] $W [expr {$yvsp + 0.2}]
+        pin VSN   metal2 [expr {$W - 1.0}] [expr {$yvinn - 0.2}] $W [expr {$yvinn + 0.2}]
         pin VSS   metal1 0 0 $W 1.2
         pin VDDA  metal1 0 [expr {$ytop - 0.3}] $W [expr {$ytop + 1.3}]
 
