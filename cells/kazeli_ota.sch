@@ -6,14 +6,14 @@ S {}
 E {}
 T {kazeli_ota: fully differential folded cascode, lvt NMOS input pair, two-stage common-mode feedback: a degenerated differential-difference pair (DDA) folded into a cascoded mirror, whose output CMC drives a share of the PMOS folding sources.} -600 -420 0 0 0.25 0.25 {}
 T {V(VOUTP)-V(VOUTN) = +A (V(VINP)-V(VINN)). Power-down: VBN, VCN at VSS and VBP, VCP at VDDA turn every branch off; CMC then floats, but M8/M9 and the tail are off, so M6/M7 have no DC path.} -600 -380 0 0 0.25 0.25 {}
-T {CMFB: each DDA pair (native nfet_05v0_nvt, split tails, poly resistor between the sources) compares one output with VCM and stays unsaturated to +/-0.45 V per side at every corner (full steering near 0.6 V); the native device keeps the sense source above its sink with the gate at VCM-0.45 V (ss_cold: 0.36 V), which no lvt or standard NMOS does. The sense and reference drains fold into equal PMOS cascodes (CMS, CMR near the folding nodes) and a cascoded NMOS mirror turns their difference into CMC with high gain: the DC error is the pairs' offset alone, not the folding currents' ratio errors divided by a degenerated transconductance. C1/C2 from each output to CMC are the DM compensation (CMC is quiet for DM) and the Miller capacitors of the CM loop: CM crossover about 5 MHz.} -600 -340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.5 W=60 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {CMFB: each DDA pair (native nfet_05v0_nvt, split tails, poly resistor between the sources) compares one output with VCM and stays unsaturated to +/-0.45 V per side at every corner; the native device keeps the sense source above its sink with the gate at VCM-0.45 V (ss_cold: 0.36 V), which no lvt or standard NMOS does. The sense and reference drains fold into equal PMOS cascodes (CMS, CMR near the folding nodes) and a cascoded NMOS mirror turns their difference into CMC with high gain. The output common mode's offset under mismatch is the feeds' (M26, M27) and the mirror's current errors divided by the DDA's CM gain, plus the pairs' offset: hence a low degeneration, most of the feed in the tails and a long mirror (sigma about 9 mV, against 24 mV with 96 kohm, 6.7 uA tails and a 4/1 mirror). C1/C2 from each output to CMC are the DM compensation (CMC is quiet for DM) and the Miller capacitors of the CM loop: CM crossover 6 to 9 MHz (ota_pm).} -600 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.5 W=60 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=FN}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VINP}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
 T {input pair, lvt: Vgs low enough for a tail node above 0.15 V at VCM = 0.81 V (ss_cold); near weak inversion for gm >= 1.05 mS at ss_hot} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=0.5 W=60 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=M2 L=0.5 W=60 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=VINN}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=TAIL}
@@ -85,83 +85,83 @@ C {devices/lab_pin.sym} 780 520 0 0 {name=l50 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 550 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 520 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {NMOS sink, matched to M12} 840 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 1200 520 0 0 {name=M14 L=0.9 W=10 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1200 520 0 0 {name=M14 L=0.9 W=30 nf=3 mult=1 model=nfet_05v0_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 490 0 0 {name=l53 sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l54 sig_type=std_logic lab=VSP}
 C {devices/lab_pin.sym} 1220 550 0 0 {name=l55 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 1220 520 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {DDA sense of VOUTP: native 5 V NMOS, Vgs 0.1 to 0.3 V at 5 to 7 uA, so the source stays above its sink down to a gate at 0.36 V (ss_cold, -0.45 V swing); 10/0.9 keeps it near weak inversion (1/gm about 14 kohm, small beside R1)} 1240 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 1600 520 0 0 {name=M15 L=0.9 W=10 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X}
+T {DDA sense of VOUTP: native 5 V NMOS, so the source stays above its sink down to a gate at 0.36 V (ss_cold, -0.45 V swing: 0.11 V across the upper tail unit); 30/0.9 in three fingers keeps it near weak inversion at 12 uA (1/gm about 5 kohm beside R1) and its offset near 1 mV} 1240 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 1600 520 0 0 {name=M15 L=0.9 W=30 nf=3 mult=1 model=nfet_05v0_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 490 0 0 {name=l57 sig_type=std_logic lab=CMR}
 C {devices/lab_pin.sym} 1580 520 0 0 {name=l58 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 1620 550 0 0 {name=l59 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 1620 520 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {DDA reference (VCM) of the VOUTP pair, matched to M14} 1640 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 780 0 0 {name=M16 L=0.9 W=10 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 0 780 0 0 {name=M16 L=0.9 W=30 nf=3 mult=1 model=nfet_05v0_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l61 sig_type=std_logic lab=CMR}
 C {devices/lab_pin.sym} -20 780 0 0 {name=l62 sig_type=std_logic lab=VCM}
 C {devices/lab_pin.sym} 20 810 0 0 {name=l63 sig_type=std_logic lab=RB}
 C {devices/lab_pin.sym} 20 780 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {DDA reference (VCM) of the VOUTN pair} 40 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 400 780 0 0 {name=M17 L=0.9 W=10 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 400 780 0 0 {name=M17 L=0.9 W=30 nf=3 mult=1 model=nfet_05v0_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l65 sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} 380 780 0 0 {name=l66 sig_type=std_logic lab=VSN}
 C {devices/lab_pin.sym} 420 810 0 0 {name=l67 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 420 780 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {DDA sense of VOUTN, matched to M14} 440 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 780 0 0 {name=R1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 780 0 0 {name=R1 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 750 0 0 {name=l69 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 800 810 0 0 {name=l70 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 780 780 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {degeneration of the VOUTP pair, res_high_po 0.35 x 100 (about 96 kohm at tt, drawn as series segments): with the 6.7 uA tails the pair steers fully near 0.6 V or more, so it is linear over +/-0.45 V; CM gain of the DDA 4/(R + 2/gm), about 32 uS} 840 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 780 0 0 {name=R2 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
+T {degeneration of the VOUTP pair, res_high_po 0.35 x 45 (about 43 kohm at tt): CM gain of the DDA 4/(R + 2/gm), about 75 uS against 32 uS with 96 kohm, because the fixed feeds' current errors divided by it set the output common mode's offset (sigma 24 mV with 96 kohm, 10.9 mV now at ss_hot); with the 12 uA tails the CM loop gain at 1 MHz falls by at most 1.9 dB at +/-0.45 V per side. Shorter raises the CM crossover and costs CM margin (40 um: 2 deg at ff_hot for 0.8 mV of sigma)} 840 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 780 0 0 {name=R2 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 750 0 0 {name=l72 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1200 810 0 0 {name=l73 sig_type=std_logic lab=RB}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {degeneration of the VOUTN pair, matched to R1} 1240 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=M18 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 780 0 0 {name=M18 L=1 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 750 0 0 {name=l75 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 1580 780 0 0 {name=l76 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1620 810 0 0 {name=l77 sig_type=std_logic lab=SA1}
 C {devices/lab_pin.sym} 1620 780 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {split tail of SA: two bias units in series (about 6.7 uA); the four tails are equal, their value is not critical (the mirror compares the pair's two sides)} 1640 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=M19 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {split tail of SA: two 7/1 devices in series, 1.75 bias units (about 12 uA, of the 27 uA feed); the four tails are equal, and their mismatch reaches the output common mode through the feed's share, not 1:1} 1640 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=M19 L=1 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 0 0 {name=l79 sig_type=std_logic lab=SA1}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l80 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 1070 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1040 0 0 {name=l82 sig_type=std_logic lab=VSS}
 T {lower unit of the SA tail} 40 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1040 0 0 {name=M20 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1040 0 0 {name=M20 L=1 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1010 0 0 {name=l83 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 380 1040 0 0 {name=l84 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 1070 0 0 {name=l85 sig_type=std_logic lab=RA1}
 C {devices/lab_pin.sym} 420 1040 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {split tail of RA: two bias units in series (about 6.7 uA); the four tails are equal, their value is not critical (the mirror compares the pair's two sides)} 440 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1040 0 0 {name=M21 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {split tail of RA: two 7/1 devices in series, 1.75 bias units (about 12 uA, of the 27 uA feed); the four tails are equal, and their mismatch reaches the output common mode through the feed's share, not 1:1} 440 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1040 0 0 {name=M21 L=1 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1010 0 0 {name=l87 sig_type=std_logic lab=RA1}
 C {devices/lab_pin.sym} 780 1040 0 0 {name=l88 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 1070 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 1040 0 0 {name=l90 sig_type=std_logic lab=VSS}
 T {lower unit of the RA tail} 840 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=M22 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=M22 L=1 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1010 0 0 {name=l91 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1180 1040 0 0 {name=l92 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1220 1070 0 0 {name=l93 sig_type=std_logic lab=SB1}
 C {devices/lab_pin.sym} 1220 1040 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {split tail of SB: two bias units in series (about 6.7 uA); the four tails are equal, their value is not critical (the mirror compares the pair's two sides)} 1240 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=M23 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {split tail of SB: two 7/1 devices in series, 1.75 bias units (about 12 uA, of the 27 uA feed); the four tails are equal, and their mismatch reaches the output common mode through the feed's share, not 1:1} 1240 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=M23 L=1 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1010 0 0 {name=l95 sig_type=std_logic lab=SB1}
 C {devices/lab_pin.sym} 1580 1040 0 0 {name=l96 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1620 1070 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1620 1040 0 0 {name=l98 sig_type=std_logic lab=VSS}
 T {lower unit of the SB tail} 1640 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M24 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M24 L=1 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1270 0 0 {name=l99 sig_type=std_logic lab=RB}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l100 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 1330 0 0 {name=l101 sig_type=std_logic lab=RB1}
 C {devices/lab_pin.sym} 20 1300 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {split tail of RB: two bias units in series (about 6.7 uA); the four tails are equal, their value is not critical (the mirror compares the pair's two sides)} 40 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1300 0 0 {name=M25 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {split tail of RB: two 7/1 devices in series, 1.75 bias units (about 12 uA, of the 27 uA feed); the four tails are equal, and their mismatch reaches the output common mode through the feed's share, not 1:1} 40 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1300 0 0 {name=M25 L=1 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1270 0 0 {name=l103 sig_type=std_logic lab=RB1}
 C {devices/lab_pin.sym} 380 1300 0 0 {name=l104 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 1330 0 0 {name=l105 sig_type=std_logic lab=VSS}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 820 1270 0 0 {name=l107 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l108 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 820 1330 0 0 {name=l109 sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=l110 sig_type=std_logic lab=VDDA}
-T {feeds the sense drains: 2 PMOS units (27 uA, 4 fingers of 9 um) for 13 uA of the pairs and 13 uA into the mirror} 840 1340 0 0 0.2 0.2 {}
+T {feeds the sense drains: 2 PMOS units (27 uA, 4 fingers of 9 um) for 25 uA of the pairs and about 5 uA into the mirror; its current error over the DDA's CM gain is most of the output CM offset (sigma about 8 mV)} 840 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=M27 L=0.75 W=36 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1270 0 0 {name=l111 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l112 sig_type=std_logic lab=VBP}
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 1620 1270 0 0 {name=l115 sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} 1580 1300 0 0 {name=l116 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1620 1330 0 0 {name=l117 sig_type=std_logic lab=CMD}
 C {devices/lab_pin.sym} 1620 1300 0 0 {name=l118 sig_type=std_logic lab=VDDA}
-T {PMOS cascode, three fingers of M8 at about its current density (13 uA)} 1640 1340 0 0 0.2 0.2 {}
+T {PMOS cascode, three fingers of M8 (the mirror's 4 to 6 uA)} 1640 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=M29 L=0.5 W=18 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l119 sig_type=std_logic lab=CMR}
 C {devices/lab_pin.sym} -20 1560 0 0 {name=l120 sig_type=std_logic lab=VCP}
@@ -208,7 +208,7 @@ C {devices/lab_pin.sym} 1220 1530 0 0 {name=l131 sig_type=std_logic lab=CMDS}
 C {devices/lab_pin.sym} 1180 1560 0 0 {name=l132 sig_type=std_logic lab=CMD}
 C {devices/lab_pin.sym} 1220 1590 0 0 {name=l133 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 1560 0 0 {name=l134 sig_type=std_logic lab=VSS}
-T {mirror diode (through M30), one bias unit at 13 uA} 1240 1600 0 0 0.2 0.2 {}
+T {mirror diode (through M30), one bias unit carrying the feed less two tails (4 to 6 uA over the corners); 6/3 cut the output CM sigma to 9.3 mV against 10.9 mV but cost 4 deg of CM margin (49.8 deg at ff_hot, stability bench)} 1240 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1560 0 0 {name=M33 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1530 0 0 {name=l135 sig_type=std_logic lab=CMCS}
 C {devices/lab_pin.sym} 1580 1560 0 0 {name=l136 sig_type=std_logic lab=CMD}

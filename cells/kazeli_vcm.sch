@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {kazeli_vcm: VCM = VDDA/2 for switch plates, CMFB and the pin.
-Two equal res_high_po_0p35 strips (about 50 kohm each) between switches: the ratio, not the
-sheet resistance, sets VCM, so it tracks VDDA at every corner. About 18 uA at tt (budget 20 uA).
+Two equal res_high_po_0p69 strips (about 45 kohm each) between switches: the ratio, not the
+sheet resistance, sets VCM, so it tracks VDDA at every corner. About 20 uA at tt (budget 20 uA).
 Power-down (BIAS_EN low): both switches open and VCM is pulled to VSS. Only the idle kick
 strips float, and they reach no gate.
 Decoupling 3.2 pF against a 25 kohm source: tau about 80 ns.
@@ -35,12 +35,12 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=p14 lab=enb}
 C {devices/lab_pin.sym} 420 30 0 0 {name=p15 lab=ra}
 C {devices/lab_pin.sym} 420 0 0 0 {name=p16 lab=VDDA}
 T {top switch hvt 12/0.15: about 300 ohm, like the bottom one, so VCM moves by under 1 mV; hvt because a standard pfet of L 0.15 leaks about 0.4 uA here in power-down at ff_hot} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 200 0 0 {name=RT L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 200 0 0 {name=RT L=94 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 170 0 0 {name=p17 lab=ra}
 C {devices/lab_pin.sym} 400 230 0 0 {name=p18 lab=VCM}
 C {devices/lab_pin.sym} 380 200 0 0 {name=p19 lab=VSS}
-T {upper strip 0.35 x 44 um: about 50 kohm} 440 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 400 0 0 {name=RB L=44 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {upper strip 0.69 x 94 um: about 45 kohm, as 0.35 x 44; four times the area for a VCM sigma under 2 mV (3.4 mV with 0.35 x 44)} 440 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 400 0 0 {name=RB L=94 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 370 0 0 {name=p20 lab=VCM}
 C {devices/lab_pin.sym} 400 430 0 0 {name=p21 lab=rb}
 C {devices/lab_pin.sym} 380 400 0 0 {name=p22 lab=VSS}
@@ -144,12 +144,12 @@ C {devices/lab_pin.sym} -20 1600 0 0 {name=p84 lab=kick_b}
 C {devices/lab_pin.sym} 20 1630 0 0 {name=p85 lab=kick_top}
 C {devices/lab_pin.sym} 20 1600 0 0 {name=p86 lab=VDDA}
 T {kick divider top switch: eight times MPT, so that the copy keeps the main divider's ratio} 40 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 1600 0 0 {name=RKT W=2.8 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1600 0 0 {name=RKT W=5.52 L=94 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1570 0 0 {name=p87 lab=kick_top}
 C {devices/lab_pin.sym} 400 1630 0 0 {name=p88 lab=kick_mid}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=p89 lab=VSS}
-T {kick strip 2.8 x 44, eight 0.35 strips wide: about 5.2 kohm against 44.7 kohm for RT} 440 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1600 0 0 {name=RKB W=2.8 L=44 model=res_high_po spiceprefix=X mult=1}
+T {kick strip 5.52 x 94, eight RT strips wide: about 5.6 kohm against 44.8 kohm for RT} 440 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 1600 0 0 {name=RKB W=5.52 L=94 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 1570 0 0 {name=p90 lab=kick_mid}
 C {devices/lab_pin.sym} 800 1630 0 0 {name=p91 lab=kick_bot}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=p92 lab=VSS}
