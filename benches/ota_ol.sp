@@ -10,7 +10,10 @@ kazeli_ota open loop: DC gain, gain against output swing, gm, unity-gain frequen
 * supply source so that idd_ua is the OTA's own current, CMFB included. cmfb_err_mv is the
 * output common mode against the bench's ideal VCM at zero swing, cm_swing_mv its largest
 * departure from that value over the swing sweep (the CMFB's compression), swing_failures the
-* swing points left without an operating point.
+* swing points left without an operating point. cm_shift moves the OTA's common-mode reference
+* alone (its VCM pin) off the inputs' VCM, as a common-mode error under mismatch does (design
+* review R36: the gain over +/-0.35 V per side must hold with the output common mode 45 mV off).
+.param cm_shift=0
 
 * --- supplies, reference current, enable
 Vdd vdda 0 {vdd}
@@ -22,9 +25,10 @@ Ven en0 0 {vdd}
 Ren en0 en 50
 Xb ibias en vbn vbp vcn vcp vddb 0 kazeli_bias
 Vcm vcm 0 {vdd/2}
+Vcms vcmo vcm {cm_shift}
 
 * --- OTA with its load
-X1 inp inn outp outn outp outn vcm vbn vbp vcn vcp vdda 0 kazeli_ota
+X1 inp inn outp outn outp outn vcmo vbn vbp vcn vcp vdda 0 kazeli_ota
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 W=42.3 L=42.3 MF=1 m=1
 XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 W=42.3 L=42.3 MF=1 m=1
 
@@ -39,12 +43,12 @@ Vap inp inp1 dc 0 ac 0.5
 Van inn inn1 dc 0 ac -0.5
 
 .control
-save outp outn inp inn vcm vdd#branch
+save outp outn inp inn vcm vcmo vdd#branch
 * operating point at zero differential output
 op
 let idd_ua = -vdd#branch*1e6
 let cm_out_v = (v(outp)+v(outn))/2
-let cmfb_err_mv = (cm_out_v - v(vcm))*1e3
+let cmfb_err_mv = (cm_out_v - v(vcmo))*1e3
 let gm_ms = @m.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[gm]*1e3
 set idd = "$&idd_ua"
 set cmo = "$&cm_out_v"
