@@ -10,16 +10,16 @@ namespace eval ota {
     variable dev    {}          ;# device name -> geometry in cell coordinates
 
     # Drawn sizes, as in cells/kazeli_ota.sch: finger width, length, fingers.
-    # PAIR is M1 and M2 with one dummy at each end, TSA..TRB two bias units
-    # each (M18..M25), M26 holds M26 and M27.
+    # PAIR is M1 and M2 with one dummy at each end, TSA..TRB two tail devices
+    # in series each (M18..M25), M26 holds M26 and M27.
     variable size {
         M3    4     1     16
         M12   4     1     6
         M13   4     1     6
-        TSA   4     1     2
-        TRA   4     1     2
-        TSB   4     1     2
-        TRB   4     1     2
+        TSA   7     1     2
+        TRA   7     1     2
+        TSB   7     1     2
+        TRB   7     1     2
         PAIR  7.5   0.5   18
         M10   12    1     8
         M11   12    1     8
@@ -27,10 +27,10 @@ namespace eval ota {
         M33   4     1     1
         M30   7     1     2
         M31   7     1     2
-        M14   10    0.9   1
-        M15   10    0.9   1
-        M16   10    0.9   1
-        M17   10    0.9   1
+        M14   10    0.9   3
+        M15   10    0.9   3
+        M16   10    0.9   3
+        M17   10    0.9   3
         M8    6     0.5   24
         M9    6     0.5   24
         M28   6     0.5   3
@@ -41,7 +41,8 @@ namespace eval ota {
         M6    9     0.75  16
         M7    9     0.75  16
     }
-    variable resistor {w 0.35 l 10 nx 10}   ;# R1, R2: segments in series
+    # Nine segments of 5 um, because one end of a 9 um segment would fall in the channel.
+    variable resistor {w 0.35 l 5 nx 9}     ;# R1, R2: 45 um in series segments
     variable cap      18.0                  ;# C1, C2: side of the MiM square
     variable gap      0.78                  ;# guard ring to guard ring
 
@@ -267,6 +268,17 @@ proc ota::last {name} {
     return [expr {[llength [get $name cols]] - 1}]
 }
 
+# Column and gate counted from the outer edge of side s (-1 left, 1 right)
+proc ota::ocol {name s j} {
+    if {$s > 0} { set j [expr {[last $name] - $j}] }
+    return [col $name $j]
+}
+
+proc ota::ogate {name s i} {
+    if {$s > 0} { set i [expr {[llength [get $name gates]] - 1 - $i}] }
+    return [gate $name $i]
+}
+
 # ==========================================================================
 # Cell
 # ==========================================================================
@@ -301,7 +313,7 @@ proc kazeli_ota_draw {} {
         set y2 16.4                 ;# input pair row
         set y3 34.0                 ;# PMOS cascodes
         set yn 33.05                ;# DDA native pairs
-        set yr 14.5                 ;# degeneration resistors
+        set yr 16.0                 ;# degeneration resistors, inner end above VINP
 
         # channel between pair row and PMOS rows
         set yvinn 21.2
@@ -322,9 +334,11 @@ proc kazeli_ota_draw {} {
 
         mos   M3          $nfet n  0.0  $y1 1 0 $nring      ;# tail, 16 bias units, no cascode room
         twins M12 M13     $nfet n 16.1  $y1 1 0 $nring      ;# sinks, 6 bias units, L 1 for rout
-        # two bias units in series share the inner diffusion (SA1, RA1, SB1, RB1)
-        twins TSA TSB     $nfet n 30.5  $y1 1 0 $nring      ;# M18 M19, M22 M23
-        twins TRA TRB     $nfet n 35.0  $y1 1 0 $nring      ;# M20 M21, M24 M25
+        # two tail devices in series share the inner diffusion (SA1, RA1, SB1, RB1);
+        # at 7/1 they stand 3 um above the row, on the same rail
+        set yt [expr {1.0 + [ry TSA n 1 0]}]
+        twins TSA TSB     $nfet n 30.5  $yt 1 0 $nring      ;# M18 M19, M22 M23
+        twins TRA TRB     $nfet n 35.0  $yt 1 0 $nring      ;# M20 M21, M24 M25
         set n1top [ringtop M3]
 
         # ------------------------------------------------------------------
@@ -343,12 +357,9 @@ proc kazeli_ota_draw {} {
         twins M30 M31 $nfet n $dx [expr {$rb + [ry M30 n 0 1]}] 0 1 $nring   ;# mirror cascodes, M10's density
 
         # ------------------------------------------------------------------
-        # DDA: native pairs and degeneration resistors, outer columns
+        # DDA degeneration resistors, outer columns
         # ------------------------------------------------------------------
-        twins M14 M17 $native nv 30.3 $yn 1 1 {viagb 100}   ;# sense VSP, VSN; native: source above its sink
-        twins M15 M16 $native nv 35.0 $yn 1 1 {viagb 100}   ;# reference VCM
-
-        # 100 um of 0.35 um poly (about 96 kohm) as ten 10 um segments in series
+        # 45 um of 0.35 um poly (about 43 kohm) as nine 5 um segments in series
         set rw [dict get $resistor w]
         set rl [dict get $resistor l]
         set rn [dict get $resistor nx]
@@ -363,6 +374,14 @@ proc kazeli_ota_draw {} {
         twins M28 M29 $pfet p $dx $y3 0 1 $pring                  ;# three fingers of M8
         set dx [expr {$dx + [rx M28 p] + $gap + [rx M8 p]}]
         twins M8 M9   $pfet p $dx $y3 0 1 $pring                  ;# cascodes, 24 fingers for Vdsat
+
+        # DDA native pairs packed against the cascodes' well. Their HV implant,
+        # drawn 0.33 um outside the ring, keeps 0.82 um from it (hvi.5: 0.7).
+        set xwell [expr {[get M8 x] - [get M8 rx] - 0.35}]
+        set dx [expr {$X - $xwell + 1.15 + [rx M14 nv]}]
+        twins M14 M17 $native nv $dx $yn 1 1 {viagb 100}          ;# sense VSP, VSN; native: source above its sink
+        set dx [expr {$dx + 2 * [rx M14 nv] + 1.4}]
+        twins M15 M16 $native nv $dx $yn 1 1 {viagb 100}          ;# reference VCM, implants 0.74 apart (hvi.2a)
 
         # source row above the native pairs, its n-well clear of their HV implant
         set rb4 [expr {max([ringtop M8] + $gap, [ringtop M14] + 1.7)}]
@@ -403,12 +422,11 @@ proc kazeli_ota_draw {} {
         }
         # the mirror has no bottom-row device below it: straight to the rail
         foreach d {M32 M33 M30 M31} {slab [get $d x] 0.6 [ringbot $d]}
-        set yrb [expr {$yr - 7.645}]                             ;# resistor guard ring
-        set yrt [expr {$yr + 7.645}]
-        foreach s {-1 1} {
-            slab [expr {$X + $s * 30.5}] $n1top $yrb
-            slab [expr {$X + $s * 35.0}] $n1top $yrb
-            slab [expr {$X + $s * 32.65}] $yrt [ringbot M14]
+        set yrb [expr {$yr - $rl / 2.0 - 2.645}]                 ;# resistor guard ring
+        set yrt [expr {$yr + $rl / 2.0 + 2.645}]
+        foreach {s tails natives} {-1 {TSA TRA} {M14 M15} 1 {TSB TRB} {M17 M16}} {
+            foreach d $tails {slab [get $d x] [ringtop $d] $yrb}
+            foreach d $natives {slab [ocol $d $s 1] $yrt [ringbot $d]}
         }
         foreach d {M8 M9 M28 M29} {slab [get $d x] [ringtop M8] [ringbot M26] 0.8}
 
@@ -416,18 +434,20 @@ proc kazeli_ota_draw {} {
         # Bottom row
         # ------------------------------------------------------------------
         set yvbn [get M3 top]
-        foreach d {M3 M12 M13 TSA TRA TSB TRB} {
+        foreach d {M3 M12 M13} {
             foreach x [get $d gates] {via1 $x $yvbn}
         }
         hwire metal2 [expr {$X - 36.5}] [expr {$X + 36.5}] $yvbn 0.36   ;# VBN
 
+        # taller tails: gate row strapped, then down the middle column to VBN
+        foreach d {TSA TRA TSB TRB} {
+            gatestrap $d {0 1} top [expr {[gate $d 0] - 0.2}] [expr {[gate $d 1] + 0.2}]
+            vwire metal2 [get $d x] $yvbn [get $d top] 0.36
+        }
+
         strap M3 [odds 16] 4.4                                   ;# TAIL
         strap M12 [odds 6] 2.6                                   ;# NP
         strap M13 [odds 6] 2.6                                   ;# NN
-        strap TSA {2} 4.4 0.6                                    ;# SA
-        strap TRA {0} 4.4 0.6                                    ;# RA
-        strap TSB {0} 4.4 0.6                                    ;# SB
-        strap TRB {2} 4.4 0.6                                    ;# RB
 
         # ------------------------------------------------------------------
         # Input pair
@@ -508,53 +528,57 @@ proc kazeli_ota_draw {} {
         # ------------------------------------------------------------------
         # DDA
         # ------------------------------------------------------------------
-        foreach s {-1 1} {
+        # Each DDA device is wired alike from its side's outer edge (sources on
+        # columns 0 and 2, gate drop on gate 2), so sense and reference match.
+        set rp [expr {$rw + 0.48}]
+        set yin  [expr {$yr - $rl / 2.0 - 0.4}]                  ;# inner resistor end
+        set yout [expr {$rn % 2 ? $yr + $rl / 2.0 + 0.4 : $yin}]
+        foreach {sense ref s stail rtail} {M14 M15 -1 TSA TRA M17 M16 1 TSB TRB} {
+            set xsense [ocol $sense $s 0]
+            set xref   [ocol $ref $s 0]
+
+            # resistor segments from the axis outward, links alternating top and bottom
             set rx0 [expr {$X + $s * 33.0}]
-            set rp  [expr {$rw + 0.48}]
-            set seg($s) {}
-            for {set i 0} {$i < $rn} {incr i} {
-                lappend seg($s) [expr {$rx0 + ($i - ($rn - 1) / 2.0) * $rp}]
+            set seg {}
+            for {set k 0} {$k < $rn} {incr k} {
+                lappend seg [expr {$rx0 - $s * (($rn - 1) / 2.0 - $k) * $rp}]
             }
-            for {set i 0} {$i < $rn - 1} {incr i} {
-                set xa [lindex $seg($s) $i]
-                set xb [lindex $seg($s) [expr {$i + 1}]]
-                set ye [expr {$i % 2 == 0 ? $yr - $rl / 2.0 - 1.0 : $yr + $rl / 2.0 + 1.0}]
-                rect metal1 [expr {$xa - 0.125}] [expr {$ye - 0.5}] [expr {$xb + 0.125}] [expr {$ye + 0.5}]
+            for {set k 0} {$k < $rn - 1} {incr k} {
+                set xa [lindex $seg $k]
+                set xb [lindex $seg [expr {$k + 1}]]
+                set ye [expr {$k % 2 ? $yr - $rl / 2.0 - 1.0 : $yr + $rl / 2.0 + 1.0}]
+                rect metal1 [expr {min($xa, $xb) - 0.125}] [expr {$ye - 0.5}] [expr {max($xa, $xb) + 0.125}] [expr {$ye + 0.5}]
+            }
+
+            # source risers: tail drain, resistor end, native sources
+            foreach {xr tail jt xend yend} [list $xsense $stail 2 [lindex $seg 0] $yin \
+                                             $xref $rtail 0 [lindex $seg end] $yout] {
+                drop $xr 4.4 30.0
+                set xt [ocol $tail $s $jt]
+                via1 $xt 4.4
+                hwire metal2 [expr {min($xt, $xr) - 0.2}] [expr {max($xt, $xr) + 0.2}] 4.4 0.5   ;# SA, RA, SB, RB
+                via1 $xend $yend
+                hwire metal2 [expr {min($xend, $xr) - 0.2}] [expr {max($xend, $xr) + 0.2}] $yend 0.36
+                via2 $xr $yend
+            }
+
+            foreach {d ygate ydrain} [list $sense [expr {$s < 0 ? $yvsp : $yvinn}] $ycms $ref $ycm $ycmr] {
+                set xs [list [ocol $d $s 0] [ocol $d $s 2]]
+                set xd [list [ocol $d $s 1] [ocol $d $s 3]]
+                foreach x $xs {via1 $x 30.0}
+                hwire metal2 [expr {[::tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[::tcl::mathfunc::max {*}$xs] + 0.2}] 30.0 0.5
+                foreach x $xd {via1 $x 36.0}
+                hwire metal2 [expr {[::tcl::mathfunc::min {*}$xd] - 0.2}] [expr {[::tcl::mathfunc::max {*}$xd] + 0.2}] 36.0 0.5
+                drop [lindex $xd 0] 36.0 $ydrain                     ;# CMS, CMR
+                gatestrap $d {0 1 2} bot [expr {[gate $d 0] - 0.2}] [expr {[gate $d 2] + 0.2}]
+                drop [ogate $d $s 2] [get $d bot] $ygate             ;# VSP, VSN, VCM
             }
         }
-
-        foreach {sense ref s tail1 tail2} {M14 M15 -1 TSA TRA M17 M16 1 TSB TRB} {
-            # source side of the sense device meets the inner resistor end
-            set xsense [expr {$X + $s * 28.7}]
-            set xref   [expr {$X + $s * 36.7}]
-            set xin    [lindex $seg($s) [expr {$s < 0 ? $rn - 1 : 0}]]
-            set xout   [lindex $seg($s) [expr {$s < 0 ? 0 : $rn - 1}]]
-            via1 $xin 19.9
-            hwire metal2 [expr {min($xin, $xsense) - 0.2}] [expr {max($xin, $xsense) + 0.2}] 19.9 0.36
-            drop $xsense 4.4 30.0
-            via2 $xsense 19.9
-            stack $xout 19.9
-            hwire metal2 [expr {min($xout, $xref) - 0.2}] [expr {max($xout, $xref) + 0.2}] 19.9 0.36
-            drop $xref 4.4 30.0
-            via2 $xref 19.9
-
-            # each device's source to its resistor column, its drain to CMS or CMR
-            foreach {ddev xcol xcm ycm2} [list $sense $xsense [expr {$X + $s * 29.6}] $ycms \
-                                           $ref $xref [expr {$X + $s * 34.3}] $ycmr] {
-                set src [col $ddev [expr {$s < 0 ? 0 : 1}]]
-                set drn [col $ddev [expr {$s < 0 ? 1 : 0}]]
-                via1 $src 30.0
-                hwire metal2 [expr {min($src, $xcol) - 0.2}] [expr {max($src, $xcol) + 0.2}] 30.0 0.5
-                via1 $drn 36.0
-                hwire metal2 [expr {min($drn, $xcm) - 0.2}] [expr {max($drn, $xcm) + 0.2}] 36.0 0.5
-                drop $xcm 36.0 $ycm2
-            }
-
-            stack [get $sense x] [get $sense bot]
-            drop [get $sense x] [get $sense bot] [expr {$s < 0 ? $yvsp : $yvinn}]   ;# VSP, VSN
-            stack [get $ref x] [get $ref bot]
-            drop [get $ref x] [get $ref bot] $ycm                                   ;# VCM
-        }
+        # channel reach of the left drops, from the axis
+        set dvs [expr {$X - [ogate M14 -1 2]}]
+        set dvc [expr {$X - [ogate M15 -1 2]}]
+        set dcs [expr {$X - [ocol M14 -1 1]}]
+        set dcr [expr {$X - [ocol M15 -1 1]}]
 
         # ------------------------------------------------------------------
         # PMOS cascodes
@@ -639,11 +663,11 @@ proc kazeli_ota_draw {} {
         # ------------------------------------------------------------------
         hwire metal2 0 [expr {$xvinn + 0.2}] $yvinn 0.4           ;# VINN
         drop $xvinn [get PAIR top] $yvinn
-        hwire metal2 [expr {$X + 30.1}] $W $yvinn 0.4            ;# VSN
-        hwire metal2 [expr {$X - 35.2}] [expr {$X + 35.2}] $ycm 0.4     ;# VCM
-        hwire metal2 [expr {$X - 30.5}] $W $yvsp 0.4             ;# VSP
-        hwire metal2 [expr {$X - 29.8}] [expr {$X + 29.8}] $ycms 0.4    ;# CMS
-        hwire metal2 [expr {$X - 34.5}] [expr {$X + 34.5}] $ycmr 0.4    ;# CMR
+        hwire metal2 [expr {$X + $dvs - 0.2}] $W $yvinn 0.4                   ;# VSN
+        hwire metal2 [expr {$X - $dvc - 0.2}] [expr {$X + $dvc + 0.2}] $ycm 0.4   ;# VCM
+        hwire metal2 [expr {$X - $dvs - 0.2}] $W $yvsp 0.4                    ;# VSP
+        hwire metal2 [expr {$X - $dcs - 0.2}] [expr {$X + $dcs + 0.2}] $ycms 0.4  ;# CMS
+        hwire metal2 [expr {$X - $dcr - 0.2}] [expr {$X + $dcr + 0.2}] $ycmr 0.4  ;# CMR
         hwire metal2 [expr {[get M32 x] - 0.2}] [expr {[get M33 x] + 0.2}] $ycmd 0.4   ;# CMD
         hwire metal2 [expr {$X - $xcmc - 0.2}] [expr {$X + $xcmc + 0.2}] $ycmc 0.4     ;# CMC
         hwire metal2 [expr {[col M10 5] - 0.2}] $W $yvop 0.4     ;# VOUTP
