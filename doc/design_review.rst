@@ -8,7 +8,8 @@ The plan was reviewed three times before design work: before the first circuit (
 a second reading that found case S1), after the first whole filter on transistors (R11 to R16),
 and for the drawn core and for the model, logic and datasheet (R17 to R26). Two more cases, C1
 and C2, were found in the runs of the extracted core. The built specification and the plan
-beyond it were reviewed once more (R27 to R35). The table below gives each finding with
+beyond it were reviewed once more (R27 to R35), and the sign-off economy's landing once (R36).
+Cases C3 and C4 were found in the runs of the redrawn input pair and of the common modes. The table below gives each finding with
 its failing case, severity, fix and the test or run that covers it. "CI" is a row or check of
 ``signoff run`` that ``.ci/run`` runs at every corner; a recorded run was made once with the
 command given, and its figures are in section 2. Figures say whether they come from the
@@ -80,8 +81,12 @@ schematic or from the extracted core.
      - Size it from the larger of the measured DR margins (ss_cold 7.3 dB, ss_hot 4.5 dB) plus
        2 dB: the NMOS output cascode bias VCN set low (its diode 4.3 um wide instead of 1 um)
        costs 9.4 dB at ss_cold and 12.9 dB at ss_hot.
-     - The [[fault]] tests/faults/vcn_low.patch fails spec:dr in CI; recorded sizing runs
-       (2.15).
+       With R27's output stack and R36's CMFB no bias slip that left the model bench running
+       moved the dynamic range by more than 0.7 dB; the circuit fault that moves the model is
+       now VCP set high (its diode 50 um instead of 10 um), A0 47.0 dB and THD -48.1 dBc at
+       ss_hot.
+     - The [[fault]] tests/faults/vcp_high.patch fails spec:thd_ss_hot in CI; recorded sizing
+       runs (2.15).
    * - S1
      - The ADC's track window had no latest closing time: 42 ns gives -2.894 dB at ss_hot.
      - high
@@ -177,10 +182,11 @@ schematic or from the extracted core.
      - Tone at every corner in CI with the extracted core; recorded runs (2.10).
    * - C2
      - Found in the extracted runs: integrator 1's loop in reset on the drawn core overshoots
-       11.8% at ss_cold (about 56 deg) where the schematic network has 77.8 deg.
+       11.8% at ss_cold (about 56 deg) where the schematic network has 77.8 deg. With R27's
+       wider output stack 13.5% (about 54 deg; 16.1% on the schematic core).
      - medium
      - None yet; the reset state does not reach a sampled figure. Open in signoff/pending.
-     - benches/core.sp in CI (ov_v1_rst_pct, 2.8).
+     - benches/core.sp in CI (ov_v1_rst_pct, 2.8, 2.21).
    * - R22
      - The agreement row would be met by construction if the R12 shift were fitted to the same
        bench's 1 MHz figure.
@@ -222,9 +228,12 @@ schematic or from the extracted core.
      - Integrator 1 swings to +/-0.34 V a side on the OTA's gain knee: 47.8 dB at ss_hot against
        the 63 dB budget; 5 of 30 mismatch samples above -60 dBc.
      - high
-     - Open: more headroom in the OTA's output stack and a cascode bias that tracks over
-       temperature, the next step of the plan (robust drawn core, part 1).
-     - Open in signoff/pending (thd_mismatch_hot); ``make mismatch-hot`` (2.9).
+     - Every output-stack device at about half its current density (PMOS unit 18/0.75,
+       cascodes 144/0.5 and 96/1), cascode bias diodes of the cascodes' own kind re-centred,
+       the reference cascode at the NMOS cascodes' density; compensation 0.65 pF. a_035_db
+       63.3 dB at ss_hot (47.8 before), 60.7 dB with the common mode 45 mV off.
+     - Recorded OTA bench at four corners (2.20); tone in CI; ``make mismatch-hot`` and ``make
+       mismatch-cold`` (2.22).
    * - R28
      - The locked phase-margin rows are judged on a schematic network with a tenth of the drawn
        virtual-ground load.
@@ -235,8 +244,10 @@ schematic or from the extracted core.
    * - R29
      - The drawn input pair's dummies load FN alone (six diffusion columns against three).
      - medium
-     - Open: dummies to VSS and TAIL, equal diffusion on FP and FN (robust drawn core, part 1).
-     - Tone offset and core bench overshoots in CI, to be recorded before and after the fix.
+     - Pair drawn B A A B A B B A of 7.5 um fingers about one centroid, dummies wholly on TAIL
+       (gate on VSS fails LVS), FP and FN within 0.3 fF. The offset did not move (1.03 to
+       1.05 mV at tt): see C3.
+     - Tone offset and core bench overshoots recorded before and after (2.21); LVS in CI.
    * - R30
      - With EN high as VDDD ramps the sequencer's flops start in any state: READY can rise
        before the integrators are reset.
@@ -276,6 +287,32 @@ schematic or from the extracted core.
      - low
      - The reason says that the bias, VCM and clock generator of the core bench are not drawn.
      - signoff/pending; the row in CI once those blocks are drawn.
+
+   * - R36
+     - The OTA's output common mode spreads with a sigma of 44 mV under mismatch (VCM 19 mV),
+       pushing one side into the headroom knee.
+     - high
+     - VCM divider four times the area; CMFB gain 32 to about 75 uS (native pairs 30/0.9, tails
+       7/1, degeneration 45 um): CMFB sigma 24.8 to 10.9 mV and VCM 3.1 to 1.5 mV at ss_hot
+       (block benches).
+     - Rows vcm_mismatch and cmfb_mismatch of benches/blocks.toml; the common modes of every
+       sample of ``make mismatch-hot`` and ``make mismatch-cold`` (2.22). Worst: the first-order
+       section's common mode, +51.9 mV in sample 28 (sigma 17.8 and 19.8 mV), open in
+       signoff/pending (cm_budget); every sample's THD -66.2 dBc or below.
+   * - C3
+     - The extracted core's output offset (1.05 mV at tt, 0.0002 mV on the schematic core) is
+       not the input pair's: the array's buses couple unequally to the two sides.
+     - low
+     - None yet: left to part 2's reduction of the coupling (C1). Offset gates nothing.
+     - The tone bench's offset_mv at tt (2.21).
+   * - C4
+     - VCM inside the filter sits 28.5 mV above VDDA/2 at ff_hot and 7.7 mV below it at ss_cold
+       (tone bench, nominal; the VCM block alone 1.2 and 0.1 mV): the switched network's net
+       charge flows into the divider's 22 kohm.
+     - low
+     - None yet: THD at ff_hot is -79.7 dBc, with headroom to spare at 1.98 V. Part 2 takes
+       the VCM load with the coupling.
+     - The tone bench's vcm_mv at every corner in CI (2.22).
 
 2. Recorded runs
 ----------------
@@ -335,7 +372,8 @@ track 5 to 15 ns after CLK falls. (Schematic.)
 The gain at the largest swing is lowest at ss_hot. An earlier reading put it on the PMOS
 cascodes leaving saturation near VCM + 0.37 V, but the scan of the cascode bias lines in 2.9
 found nothing to gain there, so the limit is not located yet. The whole filter's THD at ss_hot
-is -62.7 dBc with the extracted core (2.10), so this is not mended. (Schematic OTA.)
+is -62.7 dBc with the extracted core (2.10), so this is not mended. (Schematic OTA.) The limit
+was found and mended under R27 (2.20).
 
 2.4 R5 and R16: P2 settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -549,6 +587,8 @@ cascode bias lines gave nothing to gain there: with VCP's diode 2, 3, 8 and 12 u
 built) and VCN's 0.6 and 2 um (1 as built), ``ota_ol`` at ss_hot read a_035_db 43.2 to 47.6
 against 47.8 as built, and lower gain elsewhere. The miss stands open in signoff/pending
 (thd_mismatch_hot). The mismatch rows of the specification run six samples at tt in CI.
+With R27's output stack and R36's CMFB the run was repeated at ss_hot and ss_cold (2.22): every
+sample is at or below -66.2 dBc, and thd_mismatch_hot has left signoff/pending.
 
 2.10 C1: the drawn core's wiring and THD at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -804,6 +844,89 @@ margin (7.3 dB) plus 2.1 dB.
 With the fault, the whole model bench, the two-tone run included, ran at ff_hot (match_1m_db
 0.001 dB), so the fault does not stop the bench at any corner that was run.
 
+With R27's output stack (2.20) the reference cascode MB2 follows the NMOS cascodes' density, so
+MB1 tracks the sinks' drain voltage and a lower VCN raises every current before it starves the
+sinks; VCN's diode is 2 um wide in the design. The model bench at ss_hot (``signoff sim
+signoff/kazeli.toml model --corner ss_hot --samples 0``, the biquad's extraction with the new
+device sizes on the old wiring) gave dr_db 71.62 dB with the design, the margin to 66 dB being
+5.6 dB, and with the diode's width changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MB7 width
+     - dr_db ss_hot
+     - swing_vppd
+     - a0_db
+   * - 2 um (design)
+     - 71.62
+     - 2.86
+     - 68.71
+   * - 10 um
+     - 72.40
+     - 2.98
+     - 58.86
+   * - 12 um
+     - 67.57
+     - 1.78
+     - 56.75
+   * - 13 um (the fault)
+     - 62.44
+     - 1.20
+     - 52.99
+   * - 14 um
+     - 50.07
+     - 0.60
+     - 30.56
+
+13 um was taken for the fault on that netlist. The final design, with R36's CMFB (tails on VBN
+at 12 uA) and its drawing, no longer starves at 13 um: the clean-clone CI of 6fc7d04 read
+dr_db 71.47 dB at ss_hot with the fault (a0_db 58.7, swing_vppd 2.66), so the fault was not
+caught. The model bench at ss_hot on the final design (``signoff sim signoff/kazeli.toml model
+--corner ss_hot --samples 0``, in copies of the tree with the bias or the drawn OTA patched)
+then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - dr_db
+     - a0_db
+     - model THD at 1 Vppd (dBc)
+   * - none (design)
+     - 71.72
+     - 68.71
+     - -83.1
+   * - VCN diode 14, 15, 16, 18 um (2 um)
+     - 71.39, 71.30, 71.22, 71.06
+     - 58.57 to 58.32
+     - -72.6 (14 um), -68.8 (18 um)
+   * - reference cascode MB2 1, 1.5 um (11 um)
+     - 70.91, 71.30
+     - 67.96, 68.37
+     -
+   * - VCP diode 30, 50 um (10 um)
+     - 71.68, 71.22
+     - 54.59, 46.99
+     - -67.8 (50 um)
+   * - VCP diode 55 to 200 um
+     - the bench stops: the first-order loop's step no longer settles
+     -
+     -
+   * - NMOS cascodes at 3 and 2 um fingers (12 um), layout and schematic
+     - 71.82, 71.92
+     - 61.42, -
+     - -69.5 (2 um)
+
+The model's 1% THD level is set by the OTA's clipping, which the wider output stack holds at
+every slip that leaves the OTA running, so the dynamic range no longer sees a bias slip. The
+circuit fault that moves the model is therefore VCP set high, its diode 50 um wide instead of
+10 um: it takes the model's A0 from 68.7 to 47.0 dB and its THD at 1 Vppd from -83.1 to -67.8
+dBc, and the whole filter's THD at ss_hot from -70.3 to -48.05 dBc (gain -0.553 dB; ``signoff
+sim signoff/kazeli.toml tone --corner ss_hot --samples 0`` in the patched copy). It is aimed at
+the project row thd_ss_hot (tone.thd_db at ss_hot, at most -60 dBc), whose rerun is one tone
+run.
+
 2.16 R26: the sequencer's bench and flow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1001,6 +1124,232 @@ effect on the figures given below and whether it was taken. Times are ngspice's 
   or 10 mV). itl2 = 200 (113 s), rshunt = 1e12 and gmin = 1e-10 (57 s each) gave nothing; a
   servo gain of 50 or 5 in place of 5000 took 37 and 33 s, sampling the curve at other output
   levels. Not taken: CI fits without it, and the model's figures were not rerun with it.
+
+2.20 R27: the OTA's headroom at 1.62 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_hot an operating point of the OTA bench with the outputs at VCM +/- 0.35 V showed every
+device of the output stack at its knee: the PMOS cascode M8 with 0.175 V across it against a
+Vdsat of 0.19 V (the folding node at 1.33 V), the NMOS cascode M11 with 0.133 V against
+0.178 V, and the NMOS sinks held at 0.34 V by VCN, 0.15 V above their Vdsat. The four devices'
+Vdsat added to 0.74 V of the 1.62 V supply. Trials on copies of the OTA and bias netlists
+(the OTA bench at four corners) gave the following, each against a_035_db 47.8 dB at ss_hot:
+
+- PMOS cascodes doubled alone: 47.6 dB. The folding nodes fell with the cascodes' Vsg.
+- VCN lower alone (its diode 1.5 to 3 um): 46.4 to 48.9 dB, and A0 down to 55.6 dB, because
+  VCN also biases the reference cascode MB2 (doc/failures.md).
+- PMOS cascodes 96/0.5 with VCP raised and VCN lowered: 55 dB; the NMOS cascodes then limited.
+- Every output-stack device at about half its current density (PMOS unit 18/0.75, cascodes
+  144/0.5 and 96/1), MB2 at the NMOS cascodes' density: 63.3 dB. Taken.
+- The same with the bias unit back at 10 uA: 64.8 dB, but the whole filter's THD at ss_hot
+  stayed at -62.6 dBc against -69.6 dBc at 13.3 uA (tone bench at ss_hot, the biquad's
+  extraction with the new device sizes on the old wiring, six mismatch samples -63.6 to
+  -61.1 against -72.5 to -64.9 dBc). Not taken; the current comes down with part 2's layout
+  fix of C1.
+
+The wider stack put about three times the capacitance on the folding nodes, and the reset
+state's margin as a follower (benches/ota_pm.sp, state c) fell from 68.8 to 58.1 deg at
+ff_hot; the compensation capacitors went from 0.4 to 0.65 pF (63.2 deg). The CMFB mirror's
+cascodes moved to 14/1 with the lower VCN. ``signoff sim benches/blocks.toml ota_ol
+--corner tt,ss_cold,ss_hot,ff_hot --at cm_shift=-0.045,0,0.045`` (the OTA's common-mode
+reference moved alone by cm_shift, R36) gave the figures below on the final schematic, against
+the design before (first row of each corner, cm_shift 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - a0_db
+     - a_035_db
+     - a_045_db
+     - a_035_db, cm_shift -45 / +45 mV
+     - idd_ua
+   * - tt, before
+     - 69.07
+     - 64.74
+     - 54.28
+     -
+     - 442.0
+   * - tt
+     - 70.48
+     - 68.87
+     - 66.29
+     - 68.96 / 68.46
+     - 450.9
+   * - ss_cold, before
+     - 67.09
+     - 62.17
+     - 48.31
+     -
+     - 434.2
+   * - ss_cold
+     - 69.38
+     - 67.21
+     - 62.53
+     - 67.21 / 66.65
+     - 442.9
+   * - ss_hot, before
+     - 66.24
+     - 47.81
+     - 35.59
+     -
+     - 443.6
+   * - ss_hot
+     - 68.72
+     - 63.29
+     - 47.19
+     - 61.81 / 60.75
+     - 452.7
+   * - ff_hot, before
+     - 69.40
+     - 66.19
+     - 59.87
+     -
+     - 445.7
+   * - ff_hot
+     - 70.87
+     - 69.56
+     - 67.96
+     - 69.68 / 69.27
+     - 454.3
+
+Under 30 fixed-seed mismatch samples of the same bench (rows of benches/blocks.toml) a_035_db
+read 61.63 to 63.79 dB at ss_hot and 66.41 to 67.74 dB at ss_cold. ``ota_pm`` on the final
+schematic gave DM margins of 84.5 deg or more in states a and b and 63.2 to 67.7 deg in state
+c, CM margins of 63.7 deg or more; the stability bench's locked rows are in the README.
+(Schematic OTA.)
+
+2.21 R29: the drawn input pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+layout/kazeli_ota.tcl draws M1 and M2 as eight drain-sharing pairs B A A B A B B A of 7.5 um
+fingers (nf 8 in the schematic) about one centroid, TAIL strapped in the middle, FP and FN on
+mirrored straps of equal length, and a dummy finger at each end. The dummies' gates and both
+diffusions are on TAIL, not their gates on VSS as the finding proposed: with its gate on VSS a
+dummy is a TAIL-to-TAIL device that signoff's LVS keeps, and LVS failed with three input-pair
+devices against two. Wholly on TAIL it is dropped, and it loads neither folding node. The
+extraction gives FP 84.03 fF and FN 83.72 fF (43.11 and 46.24 fF before, when FN also carried
+the dummies' 21.75 um2 of junction; both grew with the wider output stack), and the four
+virtual grounds 348.6 to 376.0 fF (350.5 to 377.9 fF before). The OTA's outline went from
+77.0 x 47.6 to 77.0 x 52.3 um; the core's stayed 451.3 x 182.2 um.
+
+The tone bench at tt (``signoff sim signoff/kazeli.toml tone --corner tt --samples 0``) read
+offset_mv 1.026 before (commit 1052ead) and 1.048 after, so the extraction's systematic offset
+is not the pair's. The extraction shows asymmetries in the array and its buses instead: G1A
+couples to P2E 1.6 fF more than G1B and to P1E 1.2 fF less (about 1 mV of differential kick
+on CI), G2A to G1B 32.6 fF more than G2B to G1A, and YP and YN differ by 8.2 fF to INT_RST.
+They are left to part 2's work on the coupling (C1) and entered as C3 in section 1.
+
+The core bench's held-state overshoots (``signoff sim signoff/kazeli_biquad.toml core
+--corner tt,ss_cold,ss_hot,ff_hot``, extracted, in percent, tt / ss_cold / ss_hot / ff_hot)
+moved as below. The same bench on the schematic core moved the reset figure from 6.85 / 12.57
+/ 8.47 / 5.94 to 12.0 / 16.4 / 11.9 / 11.9, so the rise comes from the wider output stack
+(its folding-node pole), not from the drawing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (1052ead)
+     - After
+   * - ov_v1_rst_pct
+     - 2.12 / 11.79 / 4.99 / 1.18
+     - 5.35 / 13.45 / 6.66 / 4.46
+   * - ov_v1_p1_pct
+     - 0.336 / 0.186 / 0.197 / 0.288
+     - 1.162 / 0.728 / 0.485 / 1.256
+   * - ov_v1_p2_pct
+     - 0.321 / 0.175 / 0.192 / 0.280
+     - 1.153 / 0.713 / 0.479 / 1.255
+   * - ov_y, worst state
+     - 0.0013 / 0 / 0.0004 / 0.0026
+     - 0.0008 / 0.216 / 0.0005 / 0.0020
+
+The reset loop of integrator 1 at ss_cold (C2) now rings at 13.45%, about 54 deg for a
+second-order loop: it stays open in signoff/pending for part 2, which judges every loop on the
+extraction. These figures were taken with the CMFB before its R36 resizing (2.22).
+
+2.22 R36 and R13: common modes and THD under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block benches first (``signoff sim benches/blocks.toml ota_ol vcm_dc --corner
+tt,ss_cold,ss_hot,ff_hot``, rows vcm_mismatch and cmfb_mismatch of benches/blocks.toml, 30
+fixed-seed samples, schematic). The OTA's output common mode against an ideal VCM read a sigma
+of 24.8 mV at ss_hot before the CMFB's resizing, which a sensitivity sum over the devices' kit
+mismatch terms put at 24.1 mV, most of it the feeds M26/M27 and the tails, whose current errors
+are divided by the DDA's 32 uS. The resized CMFB (native pairs 30/0.9, tails 7/1, degeneration
+45 um, about 75 uS) reads 10.7, 12.6, 10.9 and 9.3 mV at tt, ss_cold, ss_hot and ff_hot; with
+degeneration 40 um and the mirror 6/3 it read 9.3 mV at ss_hot, but the stability bench's CM
+margin fell to 49.8 deg at ff_hot (53.7 deg as built). VCM's divider alone read 3.1 to 3.4 mV
+before and 1.5 to 1.8 mV with four times the area (res_high_po_0p69, 94 um). The block's
+current is 19.9 uA at tt and 24.5 uA at ff_hot (1.98 V), as before; it settles to 1% 30 to
+64 ns after BIAS_EN, and draws 0.7 nA at ff_hot in power-down.
+
+``make mismatch-hot`` and ``make mismatch-cold`` then ran 30 fixed-seed samples of the tone
+bench at ss_hot and at ss_cold with the extracted core (benches/mismatch_hot.toml and
+benches/mismatch_cold.toml; every sample's figures are in build/mismatch_hot/spec/values.csv
+and build/mismatch_cold/spec/values.csv). The table below gives the mean, sigma and range of
+each figure; the common modes are the means over the tone window about VDDA/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot: mean, sigma
+     - ss_hot: range
+     - ss_cold: mean, sigma
+     - ss_cold: range
+   * - thd_db (dBc)
+     - -70.13, 0.31
+     - -70.84 to -69.43
+     - -67.90, 1.02
+     - -69.79 to -66.23
+   * - gain_db (dB)
+     - -0.082, 0.003
+     - -0.087 to -0.073
+     - -0.042, 0.003
+     - -0.048 to -0.033
+   * - vcm_mv
+     - 0.2, 6.0
+     - -10.4 to +14.0
+     - -9.5, 6.1
+     - -20.0 to +4.5
+   * - cm_sec1_mv (first-order section)
+     - -2.0, 17.8
+     - -33.6 to +51.9
+     - -9.0, 19.8
+     - -44.2 to +51.5
+   * - cm_bq1_mv (integrator 1)
+     - 0.6, 10.5
+     - -16.2 to +21.4
+     - -4.6, 12.0
+     - -23.0 to +19.1
+   * - cm_bq2_mv (output)
+     - -0.1, 14.0
+     - -28.6 to +22.6
+     - -6.2, 15.7
+     - -39.3 to +19.6
+
+Every one of the 60 samples is at or below -66.2 dBc, against the -60 dBc limit and the -61 dBc
+aim (before: 5 of 30 above -60 dBc at ss_hot, worst -56.42). The worst THD is sample 10 at
+ss_hot (-69.43 dBc; VCM -3.4, sec1 -16.3, integrator 1 -5.5, output -7.4 mV) and sample 3 at
+ss_cold (-66.23 dBc; VCM +2.4, sec1 +15.3, integrator 1 +16.9, output +19.6 mV). The largest
+common modes are sample 28 (sec1 +51.9 mV at ss_hot, +51.5 mV at ss_cold, VCM +14.0 mV at
+ss_hot; THD -70.29 and -66.33 dBc), sample 23 at ss_hot (integrator 1 +21.4 mV, -70.00 dBc),
+sample 17 at ss_cold (integrator 1 -23.0 mV, -67.36 dBc) and sample 7 at ss_cold (output
+-39.3 mV, -69.49 dBc). THD no longer follows the common modes.
+
+R36's budget of 15 mV is met by integrator 1 (10.5 and 12.0 mV at ss_hot and ss_cold) and by
+the output at ss_hot (14.0 mV), and missed by the output at ss_cold (15.7 mV), by the
+first-order section (17.8 and 19.8 mV) and by VCM inside the filter (6.0 and 6.1 mV against
+5 mV). VCM follows the section's
+common mode (about 0.27 of it, sample by sample): the section's switched capacitors carry its
+CMFB error into the divider's 22 kohm, and VCM's shift moves the section's reference in turn.
+A trial with the divider at half its resistance (47 um strips, 40 uA at tt) in a copy of the
+tree, six samples at ss_hot (``signoff sim benches/mismatch_hot.toml tone --corner ss_hot
+--samples 6``), moved the section's common modes by a factor of about 0.85 and VCM's mean by
++3 mV, with THD -70.50 to -70.10 dBc: not taken, since the THD has 9 dB of margin and the current
+is to come down in part 2. The miss stays in signoff/pending (cm_budget).
 
 3. CI budget
 ------------

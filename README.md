@@ -68,23 +68,23 @@ Mismatch rows: six fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
-| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.090 | -0.049 | -0.095 | -0.120 | extracted, tone |
-| THD, same run | <= -60 dBc | -71.82 | -67.42 | -62.72 | -77.77 | extracted, tone |
-| THD of the bench ADC's held sample (bench figure, gates nothing) | none | -65.60 | -66.42 | -60.47 | -73.22 | extracted, tone |
-| Gain / THD, mismatch (worst of six at tt) | as above | -0.094 / -71.88 | | | | extracted, tone |
-| Response at 1 MHz re 200 kHz (track at CLK fall + 5 ns) | -2.45 +/- 0.4 dB | -2.319 | -2.351 | -2.327 | -2.287 | extracted, response |
-| Same, track at + 15 ns (project row response_late) | -2.45 +/- 0.4 dB | | | -2.333 | | extracted, response |
-| Main function: 3 MHz re 200 kHz | <= -26 dB | -29.44 | -29.16 | -29.12 | -29.47 | extracted, response |
-| Analog supply, enabled | <= 1.8 mA (tt) | 1.513 | | | | extracted, supply |
-| Analog supply, power-down | <= 2 uA | 0.0011 | 0.0003 | 0.0029 | 0.108 | extracted, powerdown |
-| Wake-up to 1%, DC input | <= 3 us (stretch 2) | 1.9 | 2.0 | 2.0 | 1.9 | extracted, wakeup |
-| Settled output over the DC input, with its sign (project rows dc_gain, dc_gain_tt) | 0.95 to 1.05 | 0.989 | 0.993 | 0.987 | 0.987 | extracted, wakeup |
-| Bias start-up (mismatch worst 238 ns at tt) | <= 1000 ns | 227 | 326 | 223 | 142 | extracted, startup |
-| DM phase margin, worst OTA and state | >= 60 deg | 74.8 | 77.8 | 77.5 | 75.1 | schematic, stability |
-| CM phase margin, worst OTA and state | >= 45 deg | 59.8 | 61.8 | 61.1 | 57.5 | schematic, stability |
-| Output offset, no trim (reported) | none | 3 sigma about the mean: -19.3 to +19.0 mV | | | | extracted, tone |
-| Dynamic range, 1 MHz band, 1% THD level to the noise estimate (rows dr, dr_ss_hot) | >= 66 dB (stretch 70) | 72.96 | 73.32 | 70.51 | 72.58 | model, model |
-| Model against transistors, 1 MHz | <= 0.3 dB | 0.048 | 0.001 | 0.014 | 0.077 | model and extracted, model |
+| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.083 | -0.041 | -0.081 | -0.112 | extracted, tone |
+| THD, same run | <= -60 dBc | -72.76 | -67.82 | -70.28 | -79.67 | extracted, tone |
+| THD of the bench ADC's held sample (bench figure, gates nothing) | none | -66.28 | -66.81 | -65.77 | -73.89 | extracted, tone |
+| Gain / THD, mismatch (worst of six at tt) | as above | -0.087 / -72.73 | | | | extracted, tone |
+| Response at 1 MHz re 200 kHz (track at CLK fall + 5 ns) | -2.45 +/- 0.4 dB | -2.317 | -2.343 | -2.321 | -2.286 | extracted, response |
+| Same, track at + 15 ns (project row response_late) | -2.45 +/- 0.4 dB | | | -2.328 | | extracted, response |
+| Main function: 3 MHz re 200 kHz | <= -26 dB | -29.42 | -29.12 | -29.10 | -29.44 | extracted, response |
+| Analog supply, enabled | <= 1.8 mA (tt) | 1.541 | | | | extracted, supply |
+| Analog supply, power-down | <= 2 uA | 0.0011 | 0.0003 | 0.0030 | 0.109 | extracted, powerdown |
+| Wake-up to 1%, DC input | <= 3 us (stretch 2) | 2.0 | 2.0 | 2.0 | 1.9 | extracted, wakeup |
+| Settled output over the DC input, with its sign (project rows dc_gain, dc_gain_tt) | 0.95 to 1.05 | 0.990 | 0.994 | 0.989 | 0.987 | extracted, wakeup |
+| Bias start-up (mismatch worst 241 ns at tt) | <= 1000 ns | 238 | 358 | 286 | 180 | extracted, startup |
+| DM phase margin, worst OTA and state | >= 60 deg | 66.4 | 70.2 | 69.6 | 66.1 | schematic, stability |
+| CM phase margin, worst OTA and state | >= 45 deg | 56.3 | 58.7 | 58.0 | 53.7 | schematic, stability |
+| Output offset, no trim (reported) | none | 3 sigma about the mean: -15.9 to +19.6 mV | | | | extracted, tone |
+| Dynamic range, 1 MHz band, 1% THD level to the noise estimate (rows dr, dr_ss_hot) | >= 66 dB (stretch 70) | 73.84 | 74.49 | 71.72 | 73.25 | model, model |
+| Model against transistors, 1 MHz | <= 0.3 dB | 0.045 | 0.001 | 0.015 | 0.075 | model and extracted, model |
 | Sequencer: mismatches, unknown outputs (RTL and gate level) | 0, 0 | 0, 0 | | | | Icarus, seq_bench |
 | Sequencer after a VDDD ramp with EN low: outputs off the sequence (project row seq_power) | 0 | 0 | 0 | 0 | 0 | kit transistors, seq_power |
 | Sequencer: setup / hold slack, slow and fast, 5% derate; violations | >= 0; 0 | 77.82 ns / 0.291 ns; 0 | | | | OpenROAD, seq_flow |

@@ -67,23 +67,25 @@ with estimated wire loads, because the flat extraction does not keep the loop-br
 
 | Parameter | Limit | tt | ss_cold | ss_hot | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
-| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.090 | -0.049 | -0.095 | -0.120 | extracted, tone |
-| THD at 200 kHz, 1 Vppd | <= -60 dBc | -71.82 | -67.42 | -62.72 | -77.77 | extracted, tone |
-| Response at 1 MHz re 200 kHz | -2.45 +/- 0.4 dB | -2.319 | -2.351 | -2.327 | -2.287 | extracted, response |
-| Response at 3 MHz re 200 kHz | <= -26 dB | -29.44 | -29.16 | -29.12 | -29.47 | extracted, response |
-| Dynamic range, 1 MHz band (noise estimate) | >= 66 dB (stretch 70) | 73.0 | 73.3 | 70.5 | 72.6 | model, model |
-| Model against transistors, 1 MHz | <= 0.3 dB | 0.048 | 0.001 | 0.014 | 0.077 | model and extracted, model |
-| Supply current, enabled | <= 1.8 mA (tt) | 1.513 | | | | extracted, supply |
-| Supply current, power-down, clock stopped | <= 2 uA | 0.0011 | 0.0003 | 0.0029 | 0.108 | extracted, powerdown |
-| Wake-up to 1% of the settled output | <= 3 us (stretch 2) | 1.9 | 2.0 | 2.0 | 1.9 | extracted, wakeup |
-| Settled output over a DC input | 0.95 to 1.05 | 0.989 | 0.993 | 0.987 | 0.987 | extracted, wakeup |
-| Bias start-up from EN | <= 1000 ns | 227 | 326 | 223 | 142 | extracted, startup |
-| Phase margin, worst OTA and held state | >= 60 deg | 74.8 | 77.8 | 77.5 | 75.1 | schematic, stability |
-| CM phase margin, worst OTA and held state | >= 45 deg | 59.8 | 61.8 | 61.1 | 57.5 | schematic, stability |
+| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.083 | -0.041 | -0.081 | -0.112 | extracted, tone |
+| THD at 200 kHz, 1 Vppd | <= -60 dBc | -72.76 | -67.82 | -70.28 | -79.67 | extracted, tone |
+| Response at 1 MHz re 200 kHz | -2.45 +/- 0.4 dB | -2.317 | -2.343 | -2.321 | -2.286 | extracted, response |
+| Response at 3 MHz re 200 kHz | <= -26 dB | -29.42 | -29.12 | -29.10 | -29.44 | extracted, response |
+| Dynamic range, 1 MHz band (noise estimate) | >= 66 dB (stretch 70) | 73.8 | 74.5 | 71.7 | 73.2 | model, model |
+| Model against transistors, 1 MHz | <= 0.3 dB | 0.045 | 0.001 | 0.015 | 0.075 | model and extracted, model |
+| Supply current, enabled | <= 1.8 mA (tt) | 1.541 | | | | extracted, supply |
+| Supply current, power-down, clock stopped | <= 2 uA | 0.0011 | 0.0003 | 0.0030 | 0.109 | extracted, powerdown |
+| Wake-up to 1% of the settled output | <= 3 us (stretch 2) | 2.0 | 2.0 | 2.0 | 1.9 | extracted, wakeup |
+| Settled output over a DC input | 0.95 to 1.05 | 0.990 | 0.994 | 0.989 | 0.987 | extracted, wakeup |
+| Bias start-up from EN | <= 1000 ns | 238 | 358 | 286 | 180 | extracted, startup |
+| Phase margin, worst OTA and held state | >= 60 deg | 66.4 | 70.2 | 69.6 | 66.1 | schematic, stability |
+| CM phase margin, worst OTA and held state | >= 45 deg | 56.3 | 58.7 | 58.0 | 53.7 | schematic, stability |
 
-Under six fixed-seed mismatch samples at tt, the gain stays within -0.094 dB and the THD at
--71.88 dBc or below (extracted, tone), and the bias starts within 238 ns (extracted, startup). Thirty samples at ss_hot, run outside CI with `make
-mismatch-hot`, gave THD from -63.43 to -56.42 dBc, with 5 samples above -60 dBc (section 10).
+Under six fixed-seed mismatch samples at tt, the gain stays within -0.087 dB and the THD at
+-72.73 dBc or below (extracted, tone), and the bias starts within 241 ns (extracted, startup). Thirty samples at
+ss_hot and thirty at ss_cold, run outside CI with `make mismatch-hot` and `make mismatch-cold`
+on commit 6fc7d04, gave THD from -70.84 to -69.43 dBc at ss_hot and from -69.79 to -66.23 dBc
+at ss_cold, and gain from -0.087 to -0.033 dB (extracted, tone; doc/design_review.rst 2.22).
 
 ## 5. Frequency response
 
@@ -100,10 +102,10 @@ frequencies (model bench and response bench of the run of section 11).
 
 | Corner | Lag T (ns) | 1 MHz, model | 1 MHz, extracted | 3 MHz, model | 3 MHz, extracted |
 |---|---|---|---|---|---|
-| tt | 1.77 | -2.361 | -2.319 | -29.47 | -29.44 |
-| ss_cold | 2.05 | -2.350 | -2.351 | -29.31 | -29.16 |
-| ss_hot | 2.28 | -2.339 | -2.327 | -29.17 | -29.12 |
-| ff_hot | 1.71 | -2.364 | -2.287 | -29.50 | -29.47 |
+| tt | 1.82 | -2.357 | -2.317 | -29.44 | -29.42 |
+| ss_cold | 2.08 | -2.345 | -2.343 | -29.28 | -29.12 |
+| ss_hot | 2.33 | -2.333 | -2.321 | -29.14 | -29.10 |
+| ff_hot | 1.76 | -2.359 | -2.286 | -29.47 | -29.44 |
 
 ## 6. Distortion and dynamic range
 
@@ -117,15 +119,28 @@ or common-mode distortion, so the model's THD at 1 Vppd is not a transistor figu
 
 ![THD against amplitude](thd_amplitude.png)
 
+Integrator 1 swings about +/-0.35 V per side at 1 Vppd, so each OTA's open-loop gain there sets
+most of the distortion. The following table gives the OTA's gain at zero swing and at
++/-0.35 V per side, and at +/-0.35 V with its common-mode reference 45 mV off either way, the
+three-sigma common-mode error budgeted under mismatch (schematic OTA with its load, `signoff
+sim benches/blocks.toml ota_ol --at cm_shift=-0.045,0,0.045` on commit 6fc7d04).
+
+| Corner | A0 | A at +/-0.35 V | A at +/-0.35 V, CM -45 / +45 mV | A at +/-0.45 V |
+|---|---|---|---|---|
+| tt | 70.5 dB | 68.9 dB | 69.0 / 68.5 dB | 66.3 dB |
+| ss_cold | 69.4 dB | 67.2 dB | 67.2 / 66.6 dB | 62.5 dB |
+| ss_hot | 68.7 dB | 63.3 dB | 61.8 / 60.7 dB | 47.2 dB |
+| ff_hot | 70.9 dB | 69.6 dB | 69.7 / 69.3 dB | 68.0 dB |
+
 The next table gives the model's THD contributors at 1 Vppd, each OTA's curve alone with the
 others linear, and their sum in amplitude, with the 1% THD level (model bench).
 
 | Corner | First-order OTA | Biquad OTA 1 | Biquad OTA 2 | Sum | 1% THD level |
 |---|---|---|---|---|---|
-| tt | -99.4 dBc | -87.3 dBc | -102.5 dBc | -84.2 dBc | 2.06 Vppd |
-| ss_cold | -96.8 dBc | -84.4 dBc | -100.1 dBc | -81.4 dBc | 1.78 Vppd |
-| ss_hot | -85.7 dBc | -67.4 dBc | -88.7 dBc | -65.8 dBc | 1.64 Vppd |
-| ff_hot | -101.5 dBc | -89.9 dBc | -104.8 dBc | -86.8 dBc | 2.30 Vppd |
+| tt | -108.0 dBc | -97.0 dBc | -111.8 dBc | -93.7 dBc | 2.25 Vppd |
+| ss_cold | -105.4 dBc | -93.8 dBc | -108.6 dBc | -90.6 dBc | 2.02 Vppd |
+| ss_hot | -99.1 dBc | -85.8 dBc | -102.3 dBc | -83.1 dBc | 1.85 Vppd |
+| ff_hot | -109.9 dBc | -99.2 dBc | -113.3 dBc | -95.7 dBc | 2.45 Vppd |
 
 The output noise in the 1 MHz band is an estimate. kT/C is taken per switched capacitor, per
 phase and per side from the charge equations, as a sampled white sequence shaped by its noise
@@ -135,10 +150,10 @@ following table gives the estimate and the dynamic range from the 1% THD level (
 
 | Corner | kT/C (uVrms) | OTA (uVrms) | Total (uVrms) | Dynamic range (dB) |
 |---|---|---|---|---|
-| tt | 112.8 | 116.9 | 162.4 | 73.0 |
-| ss_cold | 93.2 | 97.2 | 134.6 | 73.3 |
-| ss_hot | 115.5 | 125.3 | 170.4 | 70.5 |
-| ff_hot | 131.8 | 135.9 | 189.3 | 72.6 |
+| tt | 112.8 | 114.4 | 160.7 | 73.8 |
+| ss_cold | 93.2 | 95.7 | 133.6 | 74.5 |
+| ss_hot | 115.6 | 121.7 | 167.8 | 71.7 |
+| ff_hot | 131.9 | 132.9 | 187.2 | 73.2 |
 
 ## 7. Wake-up and power-down
 
@@ -172,10 +187,11 @@ product uses N_RST = 2.
 | 1 | 300 ns | 1.8 us | 1.9 us | 1.8 us | 1.8 us |
 
 The settled output over the DC input is the same for every count within 5e-5. A count of 2
-meets the 2 us stretch row at every corner and releases the integrators at least 74 ns after
-the bias has settled. A count of 1 releases them before the bias and the OTAs' common mode have
+meets the 2 us stretch row at every corner and releases the integrators at least 42 ns after
+the bias has settled (bias start-up 358 ns at ss_cold with the output stack of section 6, 326 ns
+before). A count of 1 releases them before the bias and the OTAs' common mode have
 settled at ss_cold. With the present sequencer (a shift chain, N_RST = 2) the CI run of
-section 11 reads 1.9, 2.0, 2.0 and 1.9 us at tt, ss_cold, ss_hot and ff_hot.
+section 11 reads 2.0, 2.0, 2.0 and 1.9 us at tt, ss_cold, ss_hot and ff_hot.
 
 ## 8. ADC interface
 
@@ -189,7 +205,7 @@ against -2.327 dB at the early end. A track closing 42 ns after CLK falls read -
 ## 9. Output offset
 
 The output offset is not trimmed. Under six fixed-seed mismatch samples at tt it lies within
--22.3 to +23.2 mV (mean plus and minus three sigma, extracted, tone bench). It is reported and
+-15.9 to +19.6 mV (mean plus and minus three sigma, extracted, tone bench). It is reported and
 gates nothing.
 
 ## 10. Layout and implementation
@@ -221,9 +237,9 @@ after the ramp (benches/seq_power.sp), the outputs follow the sequence at every 
 CLK_EN 170 ns and READY 370 ns after EN. With EN tied to VDDD instead, READY rose during the
 ramp, at VDDD of 0.56 to 1.03 V, which is why EN must be low at power-up.
 
-Open items are listed in signoff/pending: THD under mismatch at ss_hot, the drawn core's
-integrator 1 overshoot in reset at ss_cold (11.8%), and the core's own row, held on the
-schematic until the bias, VCM and clock generator of its bench are drawn.
+Open items are listed in signoff/pending: the common modes under mismatch against the design
+budget, the drawn core's integrator 1 overshoot in reset at ss_cold (13.5%), and the core's
+own row, held on the schematic until the bias, VCM and clock generator of its bench are drawn.
 
 ## 11. Verification
 

@@ -356,4 +356,45 @@ that showed them; all are schematic runs (no layout exists yet).
   the biquad's extraction with the new device sizes on the old wiring).
 - Cause: MB1 now follows the sinks' drain voltage, so a lower VCN raises the bias currents
   before it starves the sinks; the swing holds until the sinks leave saturation together.
-- Fix: the fault is sized past that point: 13 um cost 9.2 dB at ss_hot (12 um cost 4.0 dB).
+- Fix: sized past that point, 13 um cost 9.2 dB at ss_hot on that netlist; on the final design
+  (R36's CMFB) it cost 0.25 dB and CI missed it, and no bias slip that leaves the model bench
+  running moves the dynamic range by more than 0.7 dB. The fault is now VCP set high (its diode
+  50 um instead of 10 um), aimed at the THD at ss_hot (-48.1 dBc); it moves the model's A0 (47.0 dB) and THD (-67.8 dBc).
+
+## Core layout: input-pair dummies with their gates on VSS
+- Failed: the pair's end dummies drawn with their gates on VSS and both diffusions on TAIL, as
+  design review R29 proposed, failed LVS with three input-pair devices in the layout against
+  two in the schematic (`signoff run signoff/kazeli_biquad.toml`).
+- Cause: with its gate on another net a dummy is a real TAIL-to-TAIL device, which signoff's
+  LVS keeps; it drops only dummies whose terminals are all on one net.
+- Fix: gate and both diffusions on TAIL. The dummy then loads neither folding node.
+
+## Core layout: the input pair was not the offset's source
+- Failed: the symmetric pair (FP and FN within 0.3 fF) left the extracted core's output offset
+  at 1.05 mV at tt against 1.03 mV before (tone bench at tt).
+- Cause: unequal coupling in the array and its buses (G1A and G1B to the early phases differ by
+  1.2 to 1.6 fF, about 1 mV of differential kick on CI), not the pair.
+- Fix: none yet; entered as C3 in doc/design_review.rst for the coupling work of C1.
+
+## CMFB: the divider was not the main VCM error
+- Failed: VCM's divider alone measured a sigma of 3.1 to 3.4 mV under 30 mismatch samples
+  (benches/vcm_dc.sp, block bench), well inside R36's 5 mV, against 19 mV seen in the whole
+  filter.
+- Cause: not run to the end; the likely reading is the switched capacitors' load current on the
+  divider's 22 kohm, driven by each OTA's common-mode error.
+- Fix: the divider was grown four times in area all the same (1.5 mV) and the OTAs' CMFB offset
+  brought down; the whole filter's VCM spread is recorded with each mismatch sample.
+
+## CMFB: a larger DDA gain cut the CM phase margin
+- Failed: the CMFB's gain raised from 32 to 80 uS (degeneration 40 um, mirror 6/3) took the
+  stability bench's worst CM margin from 62.2 to 49.8 deg (ff_hot, first-order section).
+- Cause: the CM loop's crossover rose with its gain.
+- Fix: degeneration 45 um and the mirror back to 4/1: 53.7 deg, for an output CM sigma of
+  10.9 mV against 9.3 mV at ss_hot.
+
+## OTA bench: false operating points at a swing point
+- Failed: with the new CMFB one swing point of benches/ota_ol.sp now and then had no operating
+  point, and the transient fallback left the outputs railed (a_035_db -57.8 dB at tt).
+- Cause: the bench's stiff DC servo (1 F).
+- Fix: each point is solved again with rshunt at 1e12, 1e11 and 1e10 ohm until the output swing
+  is within 10 mV of its target; swing_failures counts the points left without one.
