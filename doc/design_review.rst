@@ -1605,3 +1605,24 @@ and the core configuration's spec check 410 s (runs 1545 s). Its runs took about
 of fa30dc8's, with the same decks: the machine's speed varied by a factor of two between the two
 runs. Both miss the 25-minute aim. Its runs total about 13900 s, about 116 minutes on 2 cores at
 that speed if both stay busy.
+
+3.3 The robust core, part 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wider output stack, the resized CMFB and VCM, the tone bench's common modes and the new
+fault row were measured on clean clones with an empty HOME, ``git clone /work/main /tmp/ci &&
+cd /tmp/ci && HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run``:
+
+- 6fc7d04 under ``taskset -c 0,1``: exit 2 in 2,682 s (44.7 minutes), 5,091 s user and 52 s
+  system. signoff/kazeli.toml passed 30 of 30 spec items and failed its faults check on the
+  VCN fault (2.15); signoff/kazeli_biquad.toml ended SIGNOFF OPEN on its pending row. The other
+  six cores ran ``make mismatch-hot`` and ``make mismatch-cold`` at the same time.
+- 8c6af87 on 8 cores (the same design with the VCP fault and its row thd_ss_hot): exit 0 in
+  869 s, 5,143 s user and 54 s system. SIGNOFF PASS on signoff/kazeli.toml (31 of 31 spec
+  items, 3 of 3 faults) and SIGNOFF OPEN on signoff/kazeli_biquad.toml on its pending row
+  alone. Every figure in its spec/values.csv equals the 6fc7d04 run's; the new row reads
+  -70.28 dBc.
+
+Against d3cdc31 (4,292 processor-seconds on 8 cores), one CI costs about 900 processor-seconds
+more, within the 5,500 of the budget with about 300 to spare. The 8c6af87 run was not repeated
+on 2 cores; its fault rerun is one tone run at ss_hot in place of one model bench run.

@@ -59,7 +59,7 @@ listed in `signoff/pending`.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this tree on 2026-12-25 (commit
-d3cdc31; `signoff run signoff/kazeli.toml`, verdict SIGNOFF PASS: 30 of 30 spec items and 3 of 3
+8c6af87; `signoff run signoff/kazeli.toml`, verdict SIGNOFF PASS: 31 of 31 spec items and 3 of 3
 faults; its spec/values.csv). Every whole-filter figure is simulated with the extracted biquad
 core (C-only extraction of layout/kazeli_biquad.tcl, parallel fingers merged by `make
 extract`) and every other block as its schematic, except the phase margins, which the
@@ -91,17 +91,26 @@ Mismatch rows: six fixed-seed samples at tt.
 
 The drawn core alone (`signoff run signoff/kazeli_biquad.toml`, same CI run) is clean in DRC
 (KLayout and Magic) and LVS, 82204 um2 (451.3 x 182.2 um), and its bench reads core.resp_1m_db
-+0.346, +0.289, +0.310 and +0.374 dB at tt, ss_cold, ss_hot and ff_hot against the quantized
++0.344, +0.293, +0.313 and +0.372 dB at tt, ss_cold, ss_hot and ff_hot against the quantized
 +0.309 dB. All four planted faults are caught: the K1 phase swap, rebuilt into the layout, fails
-dc_gain_tt (-0.983), a CI unit left on the dummy net fails LVS, the OTAs' cascode bias set low
-fails dr_ss_hot (57.6 dB) and the sequencer's reset one cycle short fails seq_bench. The
-stretch wake-up row (2 us) is met at every corner. Under 30 mismatch samples at ss_hot (make
-mismatch-hot, outside CI, run before this revision) 5 samples read THD above -60 dBc
-(signoff/pending). `signoff run signoff/kazeli_biquad.toml` ends SIGNOFF OPEN on its one row,
-held on the schematic until the bias, VCM and clock generator of its bench are drawn
-(signoff/pending). CI took 751 s on 8 cores and 4,292 processor-seconds; on 2 cores (`taskset -c 0,1`) the same
-tree took 2304 s and 4,409 processor-seconds, with the same figures (doc/design_review.rst,
-section 3).
+dc_gain_tt (-0.984), a CI unit left on the dummy net fails LVS, the OTAs' PMOS cascode bias set high
+fails thd_ss_hot (-48.05 dBc) and the sequencer's reset one cycle short fails
+seq_bench. The stretch wake-up row (2 us) is met at every corner.
+
+The OTA's open-loop gain at +/-0.35 V per side, the swing of integrator 1 at 1 Vppd, reads 68.9,
+67.2, 63.3 and 69.6 dB at tt, ss_cold, ss_hot and ff_hot (schematic, `signoff sim
+benches/blocks.toml ota_ol`; 47.8 dB at ss_hot before its output stack was widened), and at
+least 60.7 dB with its common mode 45 mV off either way. Thirty mismatch samples at ss_hot and
+thirty at ss_cold (`make mismatch-hot` and `make mismatch-cold`, outside CI, extracted core,
+commit 6fc7d04, the design of this tree but for the planted fault) read THD from -70.84 to
+-69.43 dBc and from -69.79 to -66.23 dBc; each sample's common modes are recorded beside it
+(doc/design_review.rst, 2.22). `signoff run signoff/kazeli_biquad.toml` ends SIGNOFF OPEN on
+its one row, held on the schematic until the bias, VCM and clock generator of its bench are
+drawn (signoff/pending), which also lists the common modes against the design budget and the
+reset loop of integrator 1. CI took 869 s on 8 cores and 5,197
+processor-seconds (user 5,143 s); the same design but for the planted fault (6fc7d04), on 2
+cores (`taskset -c 0,1`), took 2,682 s and 5,142 processor-seconds, with the same figures
+(doc/design_review.rst, section 3.3).
 
 ![The drawn biquad core](doc/kazeli_biquad_layout.png)
 

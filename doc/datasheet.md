@@ -244,14 +244,14 @@ own row, held on the schematic until the bias, VCM and clock generator of its be
 ## 11. Verification
 
 The figures of sections 4 to 6 come from `.ci/run` on a clean clone on 2026-12-25 (commit
-d3cdc31, 751 s and 4,292 processor-seconds on 8 cores), which runs `signoff run` on
-signoff/kazeli.toml (SIGNOFF PASS) and signoff/kazeli_biquad.toml (SIGNOFF OPEN on one item of
-signoff/pending). The drawn core is simulated as its C-only extraction with each device's
+8c6af87, 869 s and 5,197 processor-seconds on 8 cores), which runs `signoff run` on
+signoff/kazeli.toml (SIGNOFF PASS, 31 of 31 spec items) and signoff/kazeli_biquad.toml
+(SIGNOFF OPEN on one item of signoff/pending). The drawn core is simulated as its C-only extraction with each device's
 parallel fingers merged into one device (make extract), which signoff holds to the schematic
 and to Magic's capacitance. The model bench
 (benches/model/bench.py) runs at every corner: block runs through the corner's models and
 netlists, the model, and one whole-filter run with 200 kHz and 1 MHz at 0.5 Vppd each. Four
-planted faults are caught: the biquad's K1 phase swap (row dc_gain_tt, gain_dc -0.983), a unit
-of an integrating capacitor left on the dummy net in the layout (LVS), the OTAs' output cascode
-bias set low (row dr_ss_hot, 57.6 dB) and the sequencer's reset one cycle short (row
-seq_bench, 684 failures).
+planted faults are caught: the biquad's K1 phase swap (row dc_gain_tt, gain_dc -0.984), a unit
+of an integrating capacitor left on the dummy net in the layout (LVS), the OTAs' PMOS output cascode
+bias set high (row thd_ss_hot, -48.05 dBc at ss_hot, with the model's A0 falling from 68.7 to
+47.0 dB) and the sequencer's reset one cycle short (row seq_bench).
