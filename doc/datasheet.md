@@ -112,10 +112,11 @@ frequencies (model bench and response bench of the run of section 11).
 The model takes each OTA's distortion from its differential DC transfer over its whole output
 range (benches/model/ota_dc.sp), so the OTA's clipping sets the model's 1% THD level. The
 following plot gives the model's THD against input amplitude at tt, with the transistor sweep
-of `make sweep-amplitude` (tt, extracted core) beside it (doc/plots/thd_amplitude.py). The model
-follows the transistors from 1.5 Vppd upward, where clipping dominates. Below 1.3 Vppd the
-transistors read 5 to 25 dB more distortion than the model, which takes no switch, settling
-or common-mode distortion, so the model's THD at 1 Vppd is not a transistor figure.
+of `make sweep-amplitude` (tt, extracted core, commit 705a703) beside it
+(doc/plots/thd_amplitude.py). The transistors read -64.9 dBc at 1.7 Vppd, about 6 dB more
+distortion than the model, and 20 dB or more below 1.3 Vppd: the model takes no switch,
+settling or common-mode distortion, so its THD at 1 Vppd is not a transistor figure. With the
+wider output stack the OTA clips later, and the model's 1% THD level at tt is 2.25 Vppd.
 
 ![THD against amplitude](thd_amplitude.png)
 
