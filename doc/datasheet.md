@@ -174,8 +174,9 @@ its settled value 1.9 to 2.0 us after EN (section 4).
 The plot shows the wakeup bench at tt (extracted core) with a 0.5 V differential DC input
 (doc/plots/wakeup_waveform.py). At start-up the bias is kicked by two followers from VCP that
 turn off once it runs, and VCM is driven for about 140 ns through a copy of its divider at about
-eight times the current. Bias and VCM are then within 1% of their values 142 to 315 ns and 59 to
-116 ns after EN, well before the release. The wake-up time is the release plus the filter's own
+eight times the current. The bias is then within 1% of its values 180 to 358 ns after EN
+(startup bench, section 11) and VCM alone 30 to 64 ns after BIAS_EN (benches/vcm_dc.sp, no
+filter load), before the release at 400 ns. The wake-up time is the release plus the filter's own
 15 samples. The following table gives it for each reset count (N_RST in rtl/kazeli_seq.sv),
 each run once on the sequencer's first design (a counter) with the bias kicks in place. The
 product uses N_RST = 2.
