@@ -12,10 +12,11 @@ Kazeli core: the biquad alone, its loops in three held states and its 1 MHz resp
 *   0 to 1.5 us     reset, every phase open (CLK_EN low, INT_RST high)
 *   1.5 to 2.5 us   P1 (INT_RST falls at 1.5 us, CLK_EN rises at 1.6 us with CLK held high)
 *   2.5 to 3.5 us   P2 (CLK held low from 2.5 us)
-* In each state a differential current step of 5 uA enters V1 and Y at 1, 2 and 3 us;
-* the overshoot of each integrator's output beyond its final step shows its loop's phase
-* margin on the drawn core (about 16% at 50 deg, 9% at 60 deg, under 5% at 70 deg for a
-* second-order loop).
+* In each state a differential current step of 5 uA (1 ns edge) enters V1 and Y at 1, 2 and
+* 3 us, and the overshoot of each integrator's output beyond its final step is printed. It
+* reads the closed-loop output impedance, not the loop's margin (benches/stability.sp): in
+* reset the virtual ground follows V1 through the reset switch's resistance, so V1's
+* impedance peaks about 1.1 dB near 130 MHz at ss_cold and V1 overshoots 13% with 72 deg.
 * Run 2, 200 kHz, 1 MHz and 3 MHz in one run, each at a third of 1 Vppd, 10 MHz clock: one
 * coherent window of 50 samples from 40 samples after the release (quantized nominal of the
 * biquad alone: +0.309 dB at 1 MHz relative to 200 kHz).
@@ -56,8 +57,9 @@ RXP XPS XP 1k
 RXN XNS XN 1k
 
 * ---- the core ------------------------------------------------------------------------------
-XBQ XP XN YP YN V1P V1N VCM INT_RST P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN VCP VDDA 0
-+ kazeli_biquad
+* the core's split virtual grounds (G to I) and CMFB sense gates (S to the outputs) joined
+XBQ XP XN YP YN V1P V1N G1A G1B G2A G2B G1A G1B G2A G2B V1P V1N YP YN VCM INT_RST
++ P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN VCP VDDA 0 kazeli_biquad
 
 * ---- load: the bench ADC on Y (its clock timing as kazeli_tb's, tclk = 0) -----------------
 * In the held run it tracks throughout, so Y carries its 1 pF in every held state.

@@ -68,7 +68,9 @@ RINN INNS INN 1k
 
 * --- the filter's two sections (kazeli_top's wiring; Y is taken here as YP, YN)
 XSEC1 INP INN XP XN VCM INT_RST P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN VCP VDDA 0 kazeli_sec1
-XBQ XP XN YP YN V1P V1N VCM INT_RST P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN VCP VDDA 0 kazeli_biquad
+* the core's split virtual grounds (G to I) and CMFB sense gates (S to the outputs) joined
+XBQ XP XN YP YN V1P V1N G1A G1B G2A G2B G1A G1B G2A G2B V1P V1N YP YN VCM INT_RST
++ P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN VCP VDDA 0 kazeli_biquad
 * kazeli_top's estimated wire loads: phase lines 100 fF, bias lines 50 fF, VCM 150 fF, X 30 fF
 CWP1  P1  0 100f
 CWP1B P1B 0 100f

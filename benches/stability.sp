@@ -2,24 +2,29 @@ Kazeli stability: each OTA's differential and common-mode loop in three held sta
 * ==============================================================================================
 * stability.sp           loop phase margins of every OTA, three held states
 * ==============================================================================================
-* The filter's analog chain (kazeli_sec1_sc and kazeli_biquad_sc with their three OTAs, the
-* real bias and VCM) with the phase lines held at DC in each state: P1, P2, and reset with
-* every phase switch open (design review R7). The ADC's 1 pF tracks Y in P2.
+* The filter's analog chain with the phase lines held at DC in each state: P1, P2, and reset
+* with every phase switch open. The first-order section is its schematic network with its OTA;
+* the biquad is the drawn core as signoff supplies it (the extraction), whose virtual grounds
+* and CMFB sense gates are split ports that this bench joins through its probes. The ADC's
+* 1 pF tracks Y in P2.
 * Probes, at each OTA k (0: first-order section, 1: biquad integrator 1, 2: integrator 2):
 * - differential loop broken at the OTA's input gates: VIA/VIB in series between the network's
-*   virtual ground (GAk, GBk) and the OTA pin (IPAk, IPBk), AC +-0.5 when dk = 1. The gates
+*   virtual ground (GAk, GBk) and the gate side (IPAk, IPBk), AC +-0.5 when dk = 1. The gates
 *   load the network with only their own capacitance, so the voltage ratio is the loop gain.
 *   With the phases held, a virtual ground has no DC path: LDA/LDB (1 TH, open at every
-*   analysed frequency) tie each to its OTA output, which gives the operating point (design
-*   review, minor finding: outputs at VCM, not railed).
+*   analysed frequency) tie each to its OTA output for the operating point.
 * - common-mode (CMFB) loop broken at the CMFB sense gates: VSA/VSB in series between the
 *   output and the sense pin, AC +1 on both when ck = 1.
 * Loop gain T = -(return)/(injected side); phase margin 180 + phase(T) where |T| falls
-* through 1. Each figure is the worst of the three states.
+* through 1. Each state's margin is printed; each row's figure is the worst of the three.
 .include $ROOT/spice/kazeli_top.spice
-.include $ROOT/spice/kazeli_loads.spice
 .include $ROOT/benches/kazeli_tb.spice
 .param sp1=1 sp2=0 srst=0 d0=0 d1=0 d2=0 c0=0 c1=0 c2=0
+* Held in P1 or P2 at ff_hot the extracted core's operating point is not found with the default
+* gmin of 1e-12 S (gmin and source stepping fail, and 1e-11 S is not always enough); source
+* stepping finds it with 1e-10 S. At the loops' crossovers (5 to 170 MHz) 10 Gohm a junction
+* is 10^5 times a virtual ground's impedance.
+.option gmin=1e-10
 VDDA VDDA 0 {vdd}
 VEN BIAS_EN 0 {vdd}
 VIB NIB 0 {vdd}
@@ -43,8 +48,8 @@ RINP INS INP 1k
 RINN INS INN 1k
 * networks
 XSC1 INP INN OP0 ON0 GA0 GB0 VCM RST P1 P1B P1E P1EB P2 P2B P2E P2EB VDDA 0 kazeli_sec1_sc
-XSC2 OP0 ON0 OP2 ON2 OP1 ON1 GA1 GB1 GA2 GB2 VCM RST P1 P1B P1E P1EB P2 P2B P2E P2EB VDDA 0
-+ kazeli_biquad_sc_loaded
+XBQ OP0 ON0 OP2 ON2 OP1 ON1 GA1 GB1 GA2 GB2 IPA1 IPB1 IPA2 IPB2 SP1 SN1 SP2 SN2 VCM RST
++ P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN VCP VDDA 0 kazeli_biquad
 * the ADC on Y, tracking in P2 (its bottom plate held at AREF)
 VAREF AREF 0 {vdd/2}
 VTRK TRK 0 {vdd*sp2}
@@ -54,7 +59,7 @@ VARSTB ARSTB 0 {vdd}
 VBTK BTK 0 {vdd}
 XADCP ON2 ADCP ABP TRK TRKB BTK ARST ARSTB AREF VDDA 0 kazeli_tb_adc
 XADCN OP2 ADCN ABN TRK TRKB BTK ARST ARSTB AREF VDDA 0 kazeli_tb_adc
-* the three OTAs with their probes
+* probes; OTA 0 is the first-order section's, OTAs 1 and 2 are inside the core
 XOTA0 IPB0 IPA0 OP0 ON0 SP0 SN0 VCM VBN VBP VCN VCP VDDA 0 kazeli_ota
 VIA0 IPA0 GA0 DC 0 AC {d0/2}
 VIB0 IPB0 GB0 DC 0 AC {-d0/2}
@@ -62,14 +67,12 @@ LDA0 OP0 GA0 1e12
 LDB0 ON0 GB0 1e12
 VSA0 SP0 OP0 DC 0 AC {c0}
 VSB0 SN0 ON0 DC 0 AC {c0}
-XOTA1 IPB1 IPA1 OP1 ON1 SP1 SN1 VCM VBN VBP VCN VCP VDDA 0 kazeli_ota
 VIA1 IPA1 GA1 DC 0 AC {d1/2}
 VIB1 IPB1 GB1 DC 0 AC {-d1/2}
 LDA1 OP1 GA1 1e12
 LDB1 ON1 GB1 1e12
 VSA1 SP1 OP1 DC 0 AC {c1}
 VSB1 SN1 ON1 DC 0 AC {c1}
-XOTA2 IPB2 IPA2 OP2 ON2 SP2 SN2 VCM VBN VBP VCN VCP VDDA 0 kazeli_ota
 VIA2 IPA2 GA2 DC 0 AC {d2/2}
 VIB2 IPB2 GB2 DC 0 AC {-d2/2}
 LDA2 OP2 GA2 1e12
@@ -81,21 +84,33 @@ let pmd = vector(3)*0 + 999
 let pmc = vector(3)*0 + 999
 foreach st 1 2 3
   if $st = 1
+    set state = p1
     alterparam sp1=1
     alterparam sp2=0
     alterparam srst=0
   end
   if $st = 2
+    set state = p2
     alterparam sp1=0
     alterparam sp2=1
     alterparam srst=0
   end
   if $st = 3
+    set state = rst
     alterparam sp1=0
     alterparam sp2=0
     alterparam srst=1
   end
   foreach k 0 1 2
+    if $k = 0
+      set ota = sec1
+    end
+    if $k = 1
+      set ota = bq1
+    end
+    if $k = 2
+      set ota = bq2
+    end
     foreach m 0 1
       alterparam d0=0
       alterparam d1=0
@@ -142,7 +157,12 @@ foreach st 1 2 3
         let pm = pm + 360
       end
       let fum = fu/1e6
-      echo "state $st (1 P1, 2 P2, 3 reset) OTA $k loop $m (0 DM, 1 CM): phase at 1 kHz $&ph0 deg, crossover $&fum MHz, margin $&pm deg"
+      echo "state $state OTA $ota loop $m (0 DM, 1 CM): phase at 1 kHz $&ph0 deg, crossover $&fum MHz"
+      if $m = 0
+        echo "pm_{$ota}_{$state}_deg = $&pm"
+      else
+        echo "cmpm_{$ota}_{$state}_deg = $&pm"
+      end
       if $m = 0
         if pm < pmd[$k]
           let pmd[$k] = pm

@@ -7,18 +7,18 @@ E {}
 T {kazeli_bias: IBIAS (10 uA) into a cascoded NMOS diode; PMOS and cascode gate voltages from copies of it.} -600 -380 0 0 0.25 0.25 {}
 T {BIAS_EN low: VBN, VCN to VSS (IBIAS shunted), VBP, VCP to VDDA.} -600 -340 0 0 0.25 0.25 {}
 T {Start-up: while VCP is still near VDDA, MB17 and MB18 kick VBN and VCN up; they are off once the bias runs.} -600 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB1 L=1 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=NB1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {reference: 10 uA into 3/1, so each 4/1 copy (the bias unit of every OTA source) carries about 13.3 uA; a third above 10 uA units for the settling that the drawn core's wiring costs at ss_hot. The NMOS unit copies keep equal fingers; the PMOS unit is 18/0.75 in two fingers.} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB2 L=1 W=11 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {reference: 10 uA into 3.5/1, so each 4/1 copy (the bias unit of every OTA source) carries about 11.4 uA; any wider and THD at ss_hot falls fast (settling on the drawn core's wiring: -66.2 dBc at 3.6, -64.6 at 3.75), any narrower costs idle current. The NMOS unit copies keep equal fingers; the PMOS unit is 18/0.75 in two fingers.} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MB2 L=1 W=12.83 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=NB1}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {cascode of the reference, 11/1 at the density of the OTA NMOS cascodes (96/1 at 88 uA): with VCN on both gates MB1 then sees the Vds of the OTA sinks} 440 40 0 0 0.2 0.2 {}
+T {cascode of the reference, 12.83/1 at the density of the OTA NMOS cascodes (96/1 at 73 uA), so it scales with MB1: with VCN on both gates MB1 then sees the Vds of the OTA sinks} 440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MB3 L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 420 230 0 0 {name=l25 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l26 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 420 290 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 260 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {VCN diode 2/2: VCN = Vgs(cascode) + about 0.26 V (sink Vds) at ss_hot, 0.20 V at ss_cold; 1/2 held the sinks at 0.34 V and cut the output swing} 440 300 0 0 0.2 0.2 {}
+T {VCN diode 2/2: VCN = Vgs(cascode) + about 0.25 V (sink Vds) at ss_hot, 0.19 V at ss_cold; fed by one unit, so it tracks the unit current; 1/2 held the sinks at 0.34 V and cut the output swing} 440 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 260 0 0 {name=MB8 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l29 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 780 260 0 0 {name=l30 sig_type=std_logic lab=VBN}
@@ -113,13 +113,13 @@ C {devices/lab_pin.sym} 820 750 0 0 {name=l76 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 780 780 0 0 {name=l77 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 820 810 0 0 {name=l78 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 780 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {VBN kick, lvt 4/0.5: a follower from VCP charges the OTAs' VBN gates (about 2.5 pF) in about 20 ns; it is off once the bias runs: VCP settles 0.57 V (ss_cold) below VBN to 0.02 V above it (ff_hot, 7 pA through the kick)} 840 820 0 0 0.2 0.2 {}
+T {VBN kick, lvt 4/0.5: a follower from VCP charges the OTAs' VBN gates (about 2.5 pF) in about 20 ns; it is off once the bias runs: VCP settles 0.54 V (ss_cold) below VBN to 0.07 V above it (ff_hot, 23 pA through the kick)} 840 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 780 0 0 {name=MB18 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 750 0 0 {name=l80 sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 1180 780 0 0 {name=l81 sig_type=std_logic lab=VCP}
 C {devices/lab_pin.sym} 1220 810 0 0 {name=l82 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1220 780 0 0 {name=l83 sig_type=std_logic lab=VSS}
-T {VCN kick, the same follower: VCN (about 0.45 pF) comes up with VBN, so the reference cascode MB2 conducts before VBN overshoots; off when settled (VCP 0.17 V or more below VCN)} 1240 820 0 0 0.2 0.2 {}
+T {VCN kick, the same follower: VCN (about 0.45 pF) comes up with VBN, so the reference cascode MB2 conducts before VBN overshoots; off when settled (VCP 0.11 V or more below VCN)} 1240 820 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -500 -250 0 0 {name=p64 lab=IBIAS}
 C {devices/ipin.sym} -500 -230 0 0 {name=p65 lab=BIAS_EN}
 C {devices/opin.sym} -500 -210 0 0 {name=p66 lab=VBN}

@@ -24,13 +24,13 @@ C {devices/lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {tail: 16 units of the bias NMOS (13.3 uA each, 213 uA); no cascode for lack of headroom} 840 40 0 0 0.2 0.2 {}
+T {tail: 16 units of the bias NMOS (11.4 uA each, 183 uA); no cascode for lack of headroom} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.75 W=108 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=VDDA}
-T {fixed folding source, 6 PMOS units (80 uA) of 18/0.75 in two fingers: twice the width of a unit at the same current, so Vdsat is about 0.15 V at ss_hot and the source keeps its output resistance with the output 0.46 V below VDDA; with the CMFB share M6 (107 uA) 187 uA a side, within 27 uA of the whole tail, so a slewing side's folding node falls less far and recovers sooner (with 10 uA units: P2 residual at 45 ns 0.15% against 0.23% at 130 uA, settle_p2 at tt)} 1240 40 0 0 0.2 0.2 {}
+T {fixed folding source, 6 PMOS units (69 uA) of 18/0.75 in two fingers: twice the width of a unit at the same current, so Vdsat is about 0.15 V at ss_hot and the source keeps its output resistance with the output 0.46 V below VDDA; with the CMFB share M6 (91 uA) 160 uA a side, within 23 uA of the whole tail, so a slewing side's folding node falls less far and recovers sooner (with 10 uA units: P2 residual at 45 ns 0.15% against 0.23% at 130 uA, settle_p2 at tt)} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M5 L=0.75 W=108 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l17 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=VBP}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 20 230 0 0 {name=l21 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l22 sig_type=std_logic lab=CMC}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l23 sig_type=std_logic lab=FP}
 C {devices/lab_pin.sym} 20 260 0 0 {name=l24 sig_type=std_logic lab=VDDA}
-T {CMFB share of the folding current (107 uA), gate at CMC: 16 fingers of 9 um at the density of M4; its gm (second stage of the CM loop) puts the CM loop's second pole near 20 MHz on 4 pF} 40 300 0 0 0.2 0.2 {}
+T {CMFB share of the folding current (91 uA), gate at CMC: 16 fingers of 9 um at the density of M4; its gm (second stage of the CM loop) puts the CM loop's second pole near 20 MHz on 4 pF} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=M7 L=0.75 W=144 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l25 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l26 sig_type=std_logic lab=CMC}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 1620 230 0 0 {name=l37 sig_type=std_logic lab=VOUTP}
 C {devices/lab_pin.sym} 1580 260 0 0 {name=l38 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 1620 290 0 0 {name=l39 sig_type=std_logic lab=NP}
 C {devices/lab_pin.sym} 1620 260 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {NMOS cascode 96/1, about 0.9 uA/um: Vdsat near 0.11 V at ss_hot, so the output swings to 0.45 V with the sink at 0.26 V; L 1 because at L 0.5 its drain conductance rose well before Vdsat (gain at -0.35 V 1.5 dB lower at ss_hot)} 1640 300 0 0 0.2 0.2 {}
+T {NMOS cascode 96/1, about 0.76 uA/um: Vdsat near 0.11 V at ss_hot, so the output swings to 0.45 V with the sink at 0.26 V; L 1 because at L 0.5 its drain conductance rose well before Vdsat (gain at -0.35 V 1.5 dB lower at ss_hot)} 1640 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=M11 L=1 W=96 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l41 sig_type=std_logic lab=VOUTN}
 C {devices/lab_pin.sym} -20 520 0 0 {name=l42 sig_type=std_logic lab=VCN}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 420 490 0 0 {name=l45 sig_type=std_logic lab=NP}
 C {devices/lab_pin.sym} 380 520 0 0 {name=l46 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 550 0 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 520 0 0 {name=l48 sig_type=std_logic lab=VSS}
-T {NMOS sink, 6 units of the bias NMOS (80 uA): with 107 uA of signal current it sinks up to 80 uA into a slewing output} 440 560 0 0 0.2 0.2 {}
+T {NMOS sink, 6 units of the bias NMOS (69 uA): with 91 uA of signal current it sinks up to 69 uA into a slewing output} 440 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=M13 L=1 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 490 0 0 {name=l49 sig_type=std_logic lab=NN}
 C {devices/lab_pin.sym} 780 520 0 0 {name=l50 sig_type=std_logic lab=VBN}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1220 490 0 0 {name=l53 sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} 1180 520 0 0 {name=l54 sig_type=std_logic lab=VSP}
 C {devices/lab_pin.sym} 1220 550 0 0 {name=l55 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 1220 520 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {DDA sense of VOUTP: native 5 V NMOS, so the source stays above its sink down to a gate at 0.36 V (ss_cold, -0.45 V swing: 0.11 V across the upper tail unit); 30/0.9 in three fingers keeps it near weak inversion at 12 uA (1/gm about 5 kohm beside R1) and its offset near 1 mV} 1240 560 0 0 0.2 0.2 {}
+T {DDA sense of VOUTP: native 5 V NMOS, so the source stays above its sink down to a gate at 0.36 V (ss_cold, -0.45 V swing: 0.11 V across the upper tail unit); 30/0.9 in three fingers keeps it near weak inversion at 10 uA (1/gm about 5 kohm beside R1) and its offset near 1 mV} 1240 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 1600 520 0 0 {name=M15 L=0.9 W=30 nf=3 mult=1 model=nfet_05v0_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 490 0 0 {name=l57 sig_type=std_logic lab=CMR}
 C {devices/lab_pin.sym} 1580 520 0 0 {name=l58 sig_type=std_logic lab=VCM}
@@ -113,7 +113,7 @@ C {sky130_fd_pr/res_high_po.sym} 800 780 0 0 {name=R1 W=0.35 L=45 model=res_high
 C {devices/lab_pin.sym} 800 750 0 0 {name=l69 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 800 810 0 0 {name=l70 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 780 780 0 0 {name=l71 sig_type=std_logic lab=VSS}
-T {degeneration of the VOUTP pair, res_high_po 0.35 x 45 (about 43 kohm at tt): CM gain of the DDA 4/(R + 2/gm), about 75 uS against 32 uS with 96 kohm, because the fixed feeds' current errors divided by it set the output common mode's offset (sigma 24 mV with 96 kohm, 10.9 mV now at ss_hot); with the 12 uA tails the CM loop gain at 1 MHz falls by at most 1.9 dB at +/-0.45 V per side. Shorter raises the CM crossover and costs CM margin (40 um: 2 deg at ff_hot for 0.8 mV of sigma)} 840 820 0 0 0.2 0.2 {}
+T {degeneration of the VOUTP pair, res_high_po 0.35 x 45 (about 43 kohm at tt): CM gain of the DDA 4/(R + 2/gm), about 75 uS against 32 uS with 96 kohm, because the fixed feeds' current errors divided by it set the output common mode's offset (sigma 24 mV with 96 kohm, 10.9 mV now at ss_hot); with the 10 uA tails the CM loop gain at 1 MHz falls by at most 1.9 dB at +/-0.45 V per side. Shorter raises the CM crossover and costs CM margin (40 um: 2 deg at ff_hot for 0.8 mV of sigma)} 840 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 780 0 0 {name=R2 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 750 0 0 {name=l72 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1200 810 0 0 {name=l73 sig_type=std_logic lab=RB}
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 1620 750 0 0 {name=l75 sig_type=std_logic lab=SA}
 C {devices/lab_pin.sym} 1580 780 0 0 {name=l76 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1620 810 0 0 {name=l77 sig_type=std_logic lab=SA1}
 C {devices/lab_pin.sym} 1620 780 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {split tail of SA: two 7/1 devices in series, 1.75 bias units (about 12 uA, of the 27 uA feed); the four tails are equal, and their mismatch reaches the output common mode through the feed's share, not 1:1} 1640 820 0 0 0.2 0.2 {}
+T {split tail of SA: two 7/1 devices in series, 1.75 bias units (about 10 uA, of the 23 uA feed); the four tails are equal, and their mismatch reaches the output common mode through the feed's share, not 1:1} 1640 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=M19 L=1 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1010 0 0 {name=l79 sig_type=std_logic lab=SA1}
 C {devices/lab_pin.sym} -20 1040 0 0 {name=l80 sig_type=std_logic lab=VBN}
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 420 1010 0 0 {name=l83 sig_type=std_logic lab=RA}
 C {devices/lab_pin.sym} 380 1040 0 0 {name=l84 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 1070 0 0 {name=l85 sig_type=std_logic lab=RA1}
 C {devices/lab_pin.sym} 420 1040 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {split tail of RA: two 7/1 devices in series, 1.75 bias units (about 12 uA, of the 27 uA feed); the four tails are equal, and their mismatch reaches the output common mode through the feed's share, not 1:1} 440 1080 0 0 0.2 0.2 {}
+T {split tail of RA: two 7/1 devices in series, 1.75 bias units (about 10 uA, of the 23 uA feed); the four tails are equal, and their mismatch reaches the output common mode through the feed's share, not 1:1} 440 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1040 0 0 {name=M21 L=1 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1010 0 0 {name=l87 sig_type=std_logic lab=RA1}
 C {devices/lab_pin.sym} 780 1040 0 0 {name=l88 sig_type=std_logic lab=VBN}
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 1220 1010 0 0 {name=l91 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1180 1040 0 0 {name=l92 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1220 1070 0 0 {name=l93 sig_type=std_logic lab=SB1}
 C {devices/lab_pin.sym} 1220 1040 0 0 {name=l94 sig_type=std_logic lab=VSS}
-T {split tail of SB: two 7/1 devices in series, 1.75 bias units (about 12 uA, of the 27 uA feed); the four tails are equal, and their mismatch reaches the output common mode through the feed's share, not 1:1} 1240 1080 0 0 0.2 0.2 {}
+T {split tail of SB: two 7/1 devices in series, 1.75 bias units (about 10 uA, of the 23 uA feed); the four tails are equal, and their mismatch reaches the output common mode through the feed's share, not 1:1} 1240 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=M23 L=1 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1010 0 0 {name=l95 sig_type=std_logic lab=SB1}
 C {devices/lab_pin.sym} 1580 1040 0 0 {name=l96 sig_type=std_logic lab=VBN}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 20 1270 0 0 {name=l99 sig_type=std_logic lab=RB}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l100 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 1330 0 0 {name=l101 sig_type=std_logic lab=RB1}
 C {devices/lab_pin.sym} 20 1300 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {split tail of RB: two 7/1 devices in series, 1.75 bias units (about 12 uA, of the 27 uA feed); the four tails are equal, and their mismatch reaches the output common mode through the feed's share, not 1:1} 40 1340 0 0 0.2 0.2 {}
+T {split tail of RB: two 7/1 devices in series, 1.75 bias units (about 10 uA, of the 23 uA feed); the four tails are equal, and their mismatch reaches the output common mode through the feed's share, not 1:1} 40 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1300 0 0 {name=M25 L=1 W=7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1270 0 0 {name=l103 sig_type=std_logic lab=RB1}
 C {devices/lab_pin.sym} 380 1300 0 0 {name=l104 sig_type=std_logic lab=VBN}
@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 820 1270 0 0 {name=l107 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l108 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 820 1330 0 0 {name=l109 sig_type=std_logic lab=CMS}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=l110 sig_type=std_logic lab=VDDA}
-T {feeds the sense drains: 2 PMOS units (27 uA, 4 fingers of 9 um) for 25 uA of the pairs and about 5 uA into the mirror; its current error over the DDA's CM gain is most of the output CM offset (sigma about 8 mV)} 840 1340 0 0 0.2 0.2 {}
+T {feeds the sense drains: 2 PMOS units (23 uA, 4 fingers of 9 um) for 20 uA of the pairs and about 5 uA into the mirror; its current error over the DDA's CM gain is most of the output CM offset (sigma about 8 mV)} 840 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=M27 L=0.75 W=36 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1270 0 0 {name=l111 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l112 sig_type=std_logic lab=VBP}

@@ -177,16 +177,21 @@ schematic or from the extracted core.
        by 30 to 40 fF and loads each with about 360 fF.
      - high
      - The bias unit raised by a third (reference diode 3 um wide against the 4 um unit):
-       -62.7 dBc at ss_hot, idle current 1.51 mA at tt. The coupling stays in the layout for
-       its next revision.
-     - Tone at every corner in CI with the extracted core; recorded runs (2.10).
+       -62.7 dBc at ss_hot, idle current 1.51 mA at tt. Then the layout: a VSS line between
+       the two integrators' G lines, an empty track inside each pair, integrator 2's switch
+       rows above integrator 1's; the coupling between the integrators fell from 30 to 40 fF
+       to 0.1 to 3.3 fF and each virtual ground from 349 to 376 fF to 326 to 334 fF.
+     - Tone at every corner in CI with the extracted core; recorded runs (2.10, 2.23).
    * - C2
      - Found in the extracted runs: integrator 1's loop in reset on the drawn core overshoots
        11.8% at ss_cold (about 56 deg) where the schematic network has 77.8 deg. With R27's
        wider output stack 13.5% (about 54 deg; 16.1% on the schematic core).
      - medium
-     - None yet; the reset state does not reach a sampled figure. Open in signoff/pending.
-     - benches/core.sp in CI (ov_v1_rst_pct, 2.8, 2.21).
+     - None needed. The loop broken at the OTA's gates on the extraction has 70.4 to 72.7 deg
+       in reset; the core bench's current step reads V1's closed-loop output impedance, which
+       peaks 1.1 dB near 130 MHz because the virtual ground follows V1 through the reset
+       switch's resistance.
+     - Row pm_bq1 on the extraction in CI (2.23); benches/core.sp prints the overshoot.
    * - R22
      - The agreement row would be met by construction if the R12 shift were fitted to the same
        bench's 1 MHz figure.
@@ -238,9 +243,12 @@ schematic or from the extracted core.
      - The locked phase-margin rows are judged on a schematic network with a tenth of the drawn
        virtual-ground load.
      - high
-     - Open: loops broken at the OTA's input gates on the extraction (robust drawn core,
-       part 2).
-     - Open in signoff/pending (reset_loop_extracted); core bench in CI (2.8).
+     - Each virtual ground of the drawn core is two ports (network side G, gate side I) and
+       each CMFB's sense gates are ports (S), joined by the level above; benches/stability.sp
+       breaks the biquad's loops there on the extraction, in P1, P2 and reset. The schematic
+       core stays as a cross-check (``--schematic``).
+     - Rows pm_bq1, pm_bq2, cmpm_bq1 and cmpm_bq2 on the extraction in CI; the first-order
+       section, not drawn, on its schematic network (2.23).
    * - R29
      - The drawn input pair's dummies load FN alone (six diffusion columns against three).
      - medium
@@ -571,7 +579,8 @@ that the pm rows ask and that the schematic network meets in the stability bench
 worst). With 10 uA units the same figure was 9.4% (about 60 deg): the raised bias moved the
 loop's crossover up. The reset state lasts only while INT_RST is high and the overshoot does
 not reach a sampled figure, but the drawn loop is weaker than the schematic one there
-(C2, open in signoff/pending).
+(C2, open in signoff/pending). Section 2.23 corrects this reading: the step reads V1's
+output impedance, and the loop itself has 72 deg there on the extraction.
 
 2.9 R13: mismatch at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

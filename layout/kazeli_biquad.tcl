@@ -48,62 +48,67 @@ set capacitors {
 # Switches
 # ==========================================================================
 # As in spice/kazeli_biquad_sc.spice. A switch whose A net is a top-plate net sits in the
-# upper half of the column; side-b twins follow their side-a switch.
+# upper half of the column; side-b twins follow their side-a switch. The rows on a virtual
+# ground come first, integrator 2's above integrator 1's: region L's G verticals then stay
+# short, and integrator 1's wires to the column pass below integrator 2's verticals.
 
 # instance  A      B      gate     gate-bar
 set switches {
+    XS5A3   K5AT   G2A    P2E      P2EB
+    XS6A3   K6AT   G2A    P2E      P2EB
+    XS3A4   K3AT   G2A    P1E      P1EB
+    XSR2A   G2A    YP     INT_RST  RSTB
+    XS1A4   K1AT   G1A    P1E      P1EB
+    XS4A4   K4AT   G1A    P1E      P1EB
+    XSR1A   G1A    V1P    INT_RST  RSTB
+    XS1A3   K1AT   VCM    P2E      P2EB
+    XS4A3   K4AT   VCM    P2E      P2EB
+    XS5A4   K5AT   VCM    P1E      P1EB
+    XS6A4   K6AT   VCM    P1E      P1EB
+    XS3A3   K3AT   VCM    P2E      P2EB
     XS1A1   K1AB   XN     P2       P2B
     XS1A2   K1AB   VCM    P1       P1B
-    XS1A3   K1AT   VCM    P2E      P2EB
-    XS1A4   K1AT   G1A    P1E      P1EB
     XS4A1   K4AB   YN     P2       P2B
     XS4A2   K4AB   VCM    P1       P1B
-    XS4A3   K4AT   VCM    P2E      P2EB
-    XS4A4   K4AT   G1A    P1E      P1EB
     XS5A1   K5AB   V1N    P2       P2B
     XS5A2   K5AB   VCM    P1       P1B
-    XS5A3   K5AT   G2A    P2E      P2EB
-    XS5A4   K5AT   VCM    P1E      P1EB
     XS6A1   K6AB   YP     P2       P2B
     XS6A2   K6AB   VCM    P1       P1B
-    XS6A3   K6AT   G2A    P2E      P2EB
-    XS6A4   K6AT   VCM    P1E      P1EB
     XS3A1   K3AB   XP     P2       P2B
     XS3A2   K3AB   VCM    P1       P1B
-    XS3A3   K3AT   VCM    P2E      P2EB
-    XS3A4   K3AT   G2A    P1E      P1EB
-    XSR1A   G1A    V1P    INT_RST  RSTB
-    XSR2A   G2A    YP     INT_RST  RSTB
+    XS5B3   K5BT   G2B    P2E      P2EB
+    XS6B3   K6BT   G2B    P2E      P2EB
+    XS3B4   K3BT   G2B    P1E      P1EB
+    XSR2B   G2B    YN     INT_RST  RSTB
+    XS1B4   K1BT   G1B    P1E      P1EB
+    XS4B4   K4BT   G1B    P1E      P1EB
+    XSR1B   G1B    V1N    INT_RST  RSTB
+    XS1B3   K1BT   VCM    P2E      P2EB
+    XS4B3   K4BT   VCM    P2E      P2EB
+    XS5B4   K5BT   VCM    P1E      P1EB
+    XS6B4   K6BT   VCM    P1E      P1EB
+    XS3B3   K3BT   VCM    P2E      P2EB
     XS1B1   K1BB   XP     P2       P2B
     XS1B2   K1BB   VCM    P1       P1B
-    XS1B3   K1BT   VCM    P2E      P2EB
-    XS1B4   K1BT   G1B    P1E      P1EB
     XS4B1   K4BB   YP     P2       P2B
     XS4B2   K4BB   VCM    P1       P1B
-    XS4B3   K4BT   VCM    P2E      P2EB
-    XS4B4   K4BT   G1B    P1E      P1EB
     XS5B1   K5BB   V1P    P2       P2B
     XS5B2   K5BB   VCM    P1       P1B
-    XS5B3   K5BT   G2B    P2E      P2EB
-    XS5B4   K5BT   VCM    P1E      P1EB
     XS6B1   K6BB   YN     P2       P2B
     XS6B2   K6BB   VCM    P1       P1B
-    XS6B3   K6BT   G2B    P2E      P2EB
-    XS6B4   K6BT   VCM    P1E      P1EB
     XS3B1   K3BB   XN     P2       P2B
     XS3B2   K3BB   VCM    P1       P1B
-    XS3B3   K3BT   VCM    P2E      P2EB
-    XS3B4   K3BT   G2B    P1E      P1EB
-    XSR1B   G1B    V1N    INT_RST  RSTB
-    XSR2B   G2B    YN     INT_RST  RSTB
 }
 
 # ==========================================================================
 # Wiring plan
 # ==========================================================================
 
-# top bus, lowest line first
-set top_lines {K3BT K6BT K5BT K4BT K1BT K3AT K6AT K5AT K4AT K1AT G2B G1B G2A G1A}
+# top bus, lowest line first; "-" leaves a track empty
+# The G lines are 1.2 um apart, with a VSS line between the two integrators' pairs; the only
+# top-plate line beside them is integrator 1's. K3 lines stay away from K1 and K4 lines as
+# well: K3's top plate is on G2 while theirs are on G1 (P1E).
+set top_lines {K3BT K6BT K5BT K3AT K6AT K5AT K4AT K1AT K4BT K1BT G1B - G1A - VSS - G2B - G2A}
 set top_nets  $top_lines
 
 # bottom bus, highest line first
@@ -118,6 +123,10 @@ set right_slots {P1 P1B P2 P2B XP XN V1P V1N YP YN INT_RST RSTB P1E P1EB P2E P2E
 
 set ports_on_bus {XP XN YP YN V1P V1N VCM INT_RST P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN VCP VDDA VSS}
 
+# input wires beside the OTAs, left to right: in the order of their top lines, so that none
+# crosses another's line
+set g_slots {G1B - G1A - VSS - G2B - G2A}
+
 # Floorplan, left to right: the array (top plates up to the top bus, bottom plates down to
 # the bottom bus), region L, the switch column, region R, the OTAs. Horizontal wires are metal 3
 # (top bus) or metal 2 (bottom bus); verticals are metal 4.
@@ -131,14 +140,14 @@ set top_bus_y    114.5
 set bottom_bus_y -31.0
 set left_x       -8.0
 set region_l_x   [expr {2 * $mirror_x + 7.0}]
-set l_shield_x   [expr {$region_l_x + 13 * $pitch + $width + 0.4}]
+set l_shield_x   [expr {$region_l_x + ([llength $top_lines] - 1) * $pitch + $width + 0.4}]
 set switch_x     [expr {$l_shield_x + 0.6 + 1.0 + 21.4}]
 set switch_top   112.0
 set region_r_x   [expr {$switch_x + 9.1 + 1.0}]
 set g_shield_x   [expr {$region_r_x + 17 * $pitch + 0.4}]
 set g_slot_x     [expr {$g_shield_x + 1.4}]
-set ota_x        [expr {$g_slot_x + 4 * $pitch + 2.0}]
-set ota_y1       -14.0            ;# OTA1 high: shorter virtual-ground wires
+set ota_x        [expr {$g_slot_x + [llength $g_slots] * $pitch + 2.0}]
+set ota_y1       10.0             ;# OTAs high: shorter virtual-ground wires
 set ota_gap      10.0
 set inverter_y   -23.0
 
@@ -175,6 +184,11 @@ proc region_l_slot {net} {
     set index [lsearch -exact $top_lines $net]
     if {$index < 0} { set index [lsearch -exact $bottom_lines $net] }
     return [expr {$region_l_x + $pitch * $index}]
+}
+
+proc g_slot {net} {
+    global g_slots g_slot_x pitch
+    return [expr {$g_slot_x + $pitch * [lsearch -exact $g_slots $net]}]
 }
 
 proc region_r_slot {net} {
@@ -481,6 +495,10 @@ foreach instance $placed {
 }
 set column_bottom [expr {$switch_top - 3.0 * ($index - 1) - 1.5}]
 
+# region L: VSS between the integrators' G verticals, where both run
+set y [expr {max([lindex $spans(L:G1A) 0], [lindex $spans(L:G2B) 0])}]
+span L:VSS $y $y
+
 # RSTB inverter below the column, on the column's rails
 kz_place kazeli_rstb $switch_x $inverter_y
 foreach {net dy x1} [list INT_RST 0.65 [expr {$switch_x + 2.6}] RSTB -1.65 [expr {$switch_x + 3.1}]] {
@@ -527,11 +545,12 @@ foreach entry $bottom_order {
     incr k
 }
 
-foreach {instance oy vinp vinn voutp voutn} [list XOTA1 $ota_y1 G1B G1A V1P V1N XOTA2 $ota_y2 G2B G2A YP YN] {
+foreach {instance oy vinp vinn voutp voutn vsp vsn} [list XOTA1 $ota_y1 G1B G1A V1P V1N S1P S1N \
+                                                         XOTA2 $ota_y2 G2B G2A YP YN S2P S2N] {
     set dx [expr {$ota_x - $ota_x0}]
     set dy [expr {$oy - $ota_y0}]
     kz_place kazeli_ota $dx $dy
-    set net_of [dict create VINP $vinp VINN $vinn VOUTP $voutp VSP $voutp VOUTN $voutn VSN $voutn \
+    set net_of [dict create VINP $vinp VINN $vinn VOUTP $voutp VSP $vsp VOUTN $voutn VSN $vsn \
                     VCM VCM VBN VBN VBP VBP VCN VCN VCP VCP VDDA VDDA VSS VSS]
     foreach pin $pins {
         lassign $pin name layer px py
@@ -541,12 +560,18 @@ foreach {instance oy vinp vinn voutp voutn} [list XOTA1 $ota_y1 G1B G1A V1P V1N 
         set py [expr {$py + $dy}]
         switch -- $name {
             VINP - VINN {
-                set sx [expr {$g_slot_x + $pitch * [lsearch {G1A G1B G2A G2B} $net]}]
+                set sx [g_slot $net]
                 kz_rect $layer [expr {$sx - 0.1}] [expr {$py - 0.25}] $px [expr {$py + 0.25}]
                 stack [expr {$sx + 0.2}] $py $layer metal4
-                span G:$net $py $py
+                set pin_y($net) $py
             }
-            VOUTP - VOUTN - VSP - VSN - VDDA - VSS {
+            VSP - VSN {
+                # sense gates: a labelled stub of their own
+                set x2 [expr {$px + 1.5}]
+                kz_rect $layer $px [expr {$py - 0.2}] $x2 [expr {$py + 0.2}]
+                kz_label $net $layer [expr {$x2 - 1.0}] [expr {$py - 0.2}] $x2 [expr {$py + 0.2}]
+            }
+            VOUTP - VOUTN - VDDA - VSS {
                 set sx [out_slot $net]
                 kz_rect $layer $px [expr {$py - 0.25}] [expr {$sx + 0.5}] [expr {$py + 0.25}]
                 stack [expr {$sx + 0.2}] $py $layer metal4
@@ -577,16 +602,33 @@ foreach {instance oy vinp vinn voutp voutn} [list XOTA1 $ota_y1 G1B G1A V1P V1N 
     }
 }
 
-# input wires: metal 4 from the top bus down to the pins
+# input wires: metal 4 from the top bus down to each pin
+# Each is cut 1 um above its pin: the network side keeps the G name, the gate side (the pin's
+# stub) is I1A..I2B, and the level above joins them. The cut sits at the pin so that the
+# network side carries all the wiring.
+set stub_top 1.0
+set cut      1.0
 foreach net {G1A G1B G2A G2B} {
-    set sx [expr {$g_slot_x + $pitch * [lsearch {G1A G1B G2A G2B} $net]}]
+    set sx [g_slot $net]
+    set x2 [expr {$sx + $width}]
+    set y1 [expr {$pin_y($net) + $stub_top}]
+    set y2 [expr {$y1 + $cut}]
     set ty [top_line_y $net]
-    span G:$net $ty $ty
-    lassign $spans(G:$net) y1 y2
-    kz_rect metal4 $sx [expr {$y1 - 0.2}] [expr {$sx + $width}] [expr {$y2 + $width}]
-    kz_rect via3 [expr {$sx + 0.04}] [expr {$ty + 0.04}] [expr {$sx + 0.36}] [expr {$ty + 0.36}]
-    reach top $net [expr {$sx + $width}]
+    kz_rect  metal4 $sx [expr {$pin_y($net) - 0.25}] $x2 $y1
+    kz_label [string map {G I} $net] metal4 $sx [expr {$y1 - 0.4}] $x2 $y1
+    kz_rect  metal4 $sx $y2 $x2 [expr {$ty + $width}]
+    kz_label $net metal4 $sx $y2 $x2 [expr {$y2 + 0.4}]
+    kz_rect  via3 [expr {$sx + 0.04}] [expr {$ty + 0.04}] [expr {$sx + 0.36}] [expr {$ty + 0.36}]
+    reach top $net $x2
 }
+
+# VSS between the integrators' input wires, from below OTA2's pins
+set sx [g_slot VSS]
+set ty [top_line_y VSS]
+kz_rect metal4 $sx [expr {$pin_y(G2B) - 1.0}] [expr {$sx + $width}] [expr {$ty + $width}]
+kz_rect via3 [expr {$sx + 0.04}] [expr {$ty + 0.04}] [expr {$sx + 0.36}] [expr {$ty + 0.36}]
+reach top VSS [expr {$sx + $width}]
+foreach net {G1A G2A} { reach top VSS [lindex $extent(top,$net) 0] }     ;# as long as the G lines
 
 # VSS shields: region L against the column's phase lines, region R against the input wires
 set ly [bottom_line_y VSS]
@@ -594,10 +636,12 @@ kz_rect metal4 $l_shield_x [expr {$ly - 0.05}] [expr {$l_shield_x + 0.6}] [expr 
 stack [expr {$l_shield_x + 0.3}] [expr {$ly + 0.2}] metal4 metal2
 reach bottom VSS [expr {$l_shield_x + 0.3}]
 
-set shield_top [expr {[top_line_y G1A] + 1.0}]
+set shield_top [expr {[top_line_y [lindex $top_lines end]] + 1.0}]
 kz_rect metal4 $g_shield_x [expr {$ly - 0.05}] [expr {$g_shield_x + 0.6}] $shield_top
 stack [expr {$g_shield_x + 0.3}] [expr {$ly + 0.2}] metal4 metal2
 reach bottom VSS [expr {$g_shield_x + 0.3}]
+set ty [top_line_y VSS]
+kz_rect via3 [expr {$g_shield_x + 0.14}] [expr {$ty + 0.04}] [expr {$g_shield_x + 0.46}] [expr {$ty + 0.36}]
 
 # outputs, OTA2 bias and supplies down the right side
 foreach net $out_slots {

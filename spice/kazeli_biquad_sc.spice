@@ -2,8 +2,7 @@
 * kazeli_biquad_sc.spice switched-capacitor network of the biquad core
 * ==============================================================================================
 *
-* Device-only: the layout's LVS schematic. Estimated wire loads for schematic simulation live
-* in spice/kazeli_loads.spice under other names.
+* Device-only: the layout's LVS schematic, inside spice/kazeli_biquad.spice.
 *
 * Side a: G1A (OTA1 VINN) with CI1 to V1P, G2A (OTA2 VINN) with CI2 to YP; side b mirrors it.
 * A delayed branch (sample in P2, transfer in P1) adds +K v(n-1) into its integrator's side-a

@@ -23,7 +23,9 @@ XVCM BIAS_EN VCM VDDA VSS kazeli_vcm
 XCLK CLK CLK_EN P1 P1B P1E P1EB P2 P2B P2E P2EB VDDA VSS kazeli_clkgen
 XSEC1 INP INN XP XN VCM INT_RST P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN VCP VDDA VSS kazeli_sec1
 * Y of the biquad: YP to OUTN and YN to OUTP (the biquad's DC gain is -1)
-XBQ XP XN OUTN OUTP V1P V1N VCM INT_RST P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN VCP VDDA VSS kazeli_biquad
+* the core's split virtual grounds (G to I) and CMFB sense gates (S to the outputs) joined
+XBQ XP XN OUTN OUTP V1P V1N G1A G1B G2A G2B G1A G1B G2A G2B V1P V1N OUTN OUTP VCM INT_RST
++ P1 P1B P1E P1EB P2 P2B P2E P2EB VBN VBP VCN VCP VDDA VSS kazeli_biquad
 
 * ---- estimated wire loads (schematic) ----
 * phase lines across both sections, about 600 um of metal 2 each: 100 fF

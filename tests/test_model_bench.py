@@ -121,6 +121,32 @@ def test_caps_read_continued_line(tmp_path):
     assert bench.extracted_caps(str(path)) == {frozenset(("g1a", "vss")): 2e-15}
 
 
+SPLIT = """.subckt kazeli_biquad XP XN V1P V1N G1A G1B I1A I1B S1P S1N VSS
+C0 G1A VSS 3e-15
+C1 I1A VSS 1e-15
+C2 G1A I1A 0.03e-15
+C3 I1A V1P 0.5e-15
+C4 S1P VSS 6e-15
+C5 S1P G1A 0.25e-15
+C6 I1B VSS 2e-15
+.ends
+"""
+
+
+def test_split_ports_joined(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(SPLIT)
+    caps = bench.extracted_caps(str(path))
+    # gate side on its virtual ground, the gap capacitor across one net
+    assert bench.on_net(caps, "g1a") == pytest.approx(4.75e-15, rel=1e-9, abs=0)
+    assert bench.on_net(caps, "g1a", but=("v1p",)) == pytest.approx(4e-15, rel=1e-9, abs=0)
+    assert bench.on_net(caps, "g1b") == pytest.approx(2e-15, rel=1e-9, abs=0)
+    # sense gate on its output
+    assert bench.on_net(caps, "v1p", but=("g1a",)) == pytest.approx(6e-15, rel=1e-9, abs=0)
+    assert bench.between(caps, "v1p", "g1a") == pytest.approx(0.75e-15, rel=1e-9, abs=0)
+    assert bench.on_net(caps, "i1a") == 0.0
+
+
 def test_caps_missing_file_fails(tmp_path):
     with pytest.raises(BenchError):
         bench.extracted_caps(str(tmp_path / "none.spice"))

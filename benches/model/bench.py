@@ -124,8 +124,15 @@ def table(path, columns):
 # Extracted capacitances
 # ==============================================================================================
 
+# split ports of the core that the level above joins: gate side to virtual ground, CMFB sense
+# gates to the outputs
+JOINED = {"i1a": "g1a", "i1b": "g1b", "i2a": "g2a", "i2b": "g2b",
+          "s1p": "v1p", "s1n": "v1n", "s2p": "yp", "s2n": "yn"}
+
+
 def extracted_caps(path):
-    """Capacitors of the kazeli_biquad subcircuit in PATH: {frozenset((a, b)): farads}."""
+    """Capacitors of the kazeli_biquad subcircuit in PATH: {frozenset((a, b)): farads}, with
+    the split ports joined (a capacitor across a joined pair becomes a one-net key)."""
     try:
         lines = netlist.logical_lines(path)
     except netlist.NetlistError as err:
@@ -146,7 +153,8 @@ def extracted_caps(path):
                 value = float(word[3])
             except ValueError:
                 raise BenchError(f"{path}: unparsed capacitor: {ln}") from None
-            pair = frozenset((word[1], word[2]))
+            a, b = (JOINED.get(n.lower(), n.lower()) for n in word[1:3])
+            pair = frozenset((a, b))
             caps[pair] = caps.get(pair, 0.0) + value
     return caps
 

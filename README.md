@@ -35,7 +35,7 @@ listed in `signoff/pending`.
 | unit arrays | spice/kazeli_caps.spice, spice/kazeli_sec1.spice | one cap_mim_m3_1 instance a unit; the first-order section's own units carry a 4 fF bottom-plate wire load |
 | kazeli_ota | cells/kazeli_ota.sch | folded cascode, lvt input pair, DDA common-mode feedback |
 | kazeli_tg | cells/kazeli_tg.sch | lvt transmission gate, every switch |
-| kazeli_bias | cells/kazeli_bias.sch | cascoded mirrors from the 10 uA IBIAS (bias unit about 13.3 uA), power-down, a start-up kick that turns itself off |
+| kazeli_bias | cells/kazeli_bias.sch | cascoded mirrors from the 10 uA IBIAS (bias unit about 11.4 uA), power-down, a start-up kick that turns itself off |
 | kazeli_vcm | cells/kazeli_vcm.sch | VDDA/2 divider with decoupling, off in power-down, driven harder for about 140 ns after enable |
 | kazeli_clkgen | cells/kazeli_clkgen.sch | two-phase non-overlapping clock with early phases; all phases low when disabled |
 | kazeli_seq | rtl/kazeli_seq.sv | wake-up sequencer (a two-flop synchroniser and a shift chain of N_RST = 2 stages), synthesised to sky130_fd_sc_hd (rtl/synth.tcl, rtl/seq2spice.py) and simulated as the kit's transistor cells on VDDD |

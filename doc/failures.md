@@ -398,3 +398,39 @@ that showed them; all are schematic runs (no layout exists yet).
 - Cause: the bench's stiff DC servo (1 F).
 - Fix: each point is solved again with rshunt at 1e12, 1e11 and 1e10 ohm until the output swing
   is within 10 mV of its target; swing_failures counts the points left without one.
+
+## Core layout: shields alone doubled the coupling inside each integrator
+- Failed: the first cut of the shielded top bus (a VSS line between the two integrators' G
+  lines, each integrator's pair at minimum spacing) took G1A-G1B from 26 to 48 fF and G2A-G2B
+  from 9 to 31 fF, so the differential load of three virtual grounds grew.
+- Cause: a capacitor between the two halves of a virtual ground counts twice in differential
+  mode; the pair's lines were closer together than before.
+- Fix: an empty track between the two G lines of each integrator, in the top bus and the input
+  column (3.2 um wider, 1.6 um taller): G1A-G1B 32.6 fF, G2A-G2B 18.5 fF.
+
+## Stability bench: no operating point in P1 and P2 at ff_hot
+- Failed: the stability bench on the extracted core at ff_hot ended each held P1 and P2 run in
+  a failed transient operating point (dynamic gmin, true gmin and source stepping all failed),
+  with NaN at every node; reset and the other corners solved.
+- Cause: not found. rshunt at 1e12 ohm did not help and 1e9 ohm solved P1 alone; removing the
+  bench ADC did not help. KLU's transient operating point solved both in about 40 s a run.
+- Fix: gmin at 1e-11 S (default 1e-12) in the bench, with which source stepping finds the
+  operating point in about 5 s; 100 Gohm a junction is negligible at every analysed frequency.
+
+## Stability bench: probe magnitudes set with alter lost the operating point
+- Failed: setting the probes' AC magnitudes with alter (to keep one operating point a state)
+  left every magnitude at zero and the loop gain undefined.
+- Cause: in ngspice's control language `@via$j[acmag]` reads `$j[acmag]` as an index into the
+  variable j; `{$j}` is needed. With that mended, each ac analysis still searched the operating
+  point again, and at ff_hot from the previous solution it failed more often than from reset.
+- Fix: back to alterparam and reset before every analysis.
+
+## Core bench: the reset overshoot read as a phase margin
+- Failed: integrator 1's 11.8 to 13.5% overshoot in reset at ss_cold (benches/core.sp) was read
+  as a second-order loop of about 54 to 56 deg (C2), below the 60 deg of the pm rows.
+- Cause: the bench steps a current into V1, which reads the closed-loop output impedance. The
+  loop broken at the OTA's gates on the extraction has 72.2 deg there (benches/stability.sp);
+  the virtual ground follows V1 through the reset switch's resistance, so V1's impedance peaks
+  1.1 dB near 130 MHz, and a 1 ns current edge overshoots by about that much.
+- Fix: the pm rows are judged on the extraction; the core bench's overshoot is printed as an
+  output-impedance figure.
