@@ -50,7 +50,7 @@ schematic or from the extracted core.
      - Settling budget and gm stated at different corners.
      - medium
      - gm >= 1.05 mS at ss_hot; OTA 360 uA in the plan, 442 uA with the bias unit raised for
-       the drawn core (C1).
+       the drawn core (C1), 379 uA with the 11.4 uA unit of 2.23.
      - Recorded runs settle_p2 and ota_ol (2.3, 2.4); see R16.
    * - R6
      - A planted phase fault on K3 moves no magnitude.
@@ -306,20 +306,22 @@ schematic or from the extracted core.
      - Rows vcm_mismatch and cmfb_mismatch of benches/blocks.toml; the common modes of every
        sample of ``make mismatch-hot`` and ``make mismatch-cold`` (2.22). Worst: the first-order
        section's common mode, +51.9 mV in sample 28 (sigma 17.8 and 19.8 mV), open in
-       signoff/pending (cm_budget); every sample's THD -66.2 dBc or below.
+       signoff/pending (cm_budget); every sample's THD -66.2 dBc or below. Repeated with the
+       11.4 uA unit (2.24): section 17.4 and 19.2 mV, THD -65.0 dBc or below.
    * - C3
      - The extracted core's output offset (1.05 mV at tt, 0.0002 mV on the schematic core) is
        not the input pair's: the array's buses couple unequally to the two sides.
      - low
-     - None yet: left to part 2's reduction of the coupling (C1). Offset gates nothing.
-     - The tone bench's offset_mv at tt (2.21).
+     - The shielded top bus of part 2 (C1): 0.58 mV at tt with the 11.4 uA unit (2.23). Offset
+       gates nothing.
+     - The tone bench's offset_mv at tt (2.21; CI of 3.4).
    * - C4
      - VCM inside the filter sits 28.5 mV above VDDA/2 at ff_hot and 7.7 mV below it at ss_cold
        (tone bench, nominal; the VCM block alone 1.2 and 0.1 mV): the switched network's net
        charge flows into the divider's 22 kohm.
      - low
-     - None yet: THD at ff_hot is -79.7 dBc, with headroom to spare at 1.98 V. Part 2 takes
-       the VCM load with the coupling.
+     - None yet: THD at ff_hot is -78.0 dBc, with headroom to spare at 1.98 V. Part 2 changed
+       the coupling, not the VCM load: +29.6 and -7.9 mV at ff_hot and ss_cold (CI of 3.4).
      - The tone bench's vcm_mv at every corner in CI (2.22).
 
 2. Recorded runs
@@ -1360,6 +1362,239 @@ tree, six samples at ss_hot (``signoff sim benches/mismatch_hot.toml tone --corn
 +3 mV, with THD -70.50 to -70.10 dBc: not taken, since the THD has 9 dB of margin and the current
 is to come down in part 2. The miss stays in signoff/pending (cm_budget).
 
+2.23 R28, C1 and C2: the robust core, part 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Stability on the extraction (R28). Each virtual ground of the drawn core is now two ports,
+the network side G1A to G2B (switches, top plates, top bus) and the gate side I1A to I2B (the
+OTA's input pin and 2.25 um of wire), cut 1 um above the pin; each CMFB's sense gates are
+ports S1P to S2N. kazeli_top and the benches join them. benches/stability.sp holds the phase
+lines at DC in P1, P2 and reset and breaks each loop between the two sides of a virtual ground
+(DM) and between an output and its sense port (CM), on the extraction that signoff supplies.
+The first-order section is not drawn and stays on its schematic network. The figures below
+are the worst state of each row, from ``signoff sim signoff/kazeli.toml stability --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0`` on commit 5f41f66 (11.4 uA units, gmin 1e-10 S; the
+CI run of 3.4 gives the same):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (deg)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - pm_bq1: P1 / P2 / reset
+     - 90.1 / 91.5 / 70.6
+     - 104.0 / 97.4 / 71.7
+     - 94.4 / 94.9 / 71.6
+     - 88.7 / 90.7 / 71.1
+   * - pm_bq2: P1 / P2 / reset
+     - 82.3 / 94.0 / 71.3
+     - 84.1 / 106.7 / 72.3
+     - 83.6 / 98.1 / 72.3
+     - 82.6 / 92.6 / 71.8
+   * - cmpm_bq1 (worst, P1)
+     - 67.9
+     - 67.8
+     - 68.6
+     - 65.9
+   * - cmpm_bq2 (worst, P2)
+     - 55.6
+     - 58.7
+     - 57.5
+     - 52.1
+   * - pm_sec1 / cmpm_sec1 (schematic network)
+     - 84.1 / 56.1
+     - 86.3 / 59.1
+     - 84.5 / 57.8
+     - 83.4 / 53.3
+
+Every loop has at least 70.6 deg DM and 52.1 deg CM. The extraction is not the weaker case:
+the same bench on the schematic core (``--schematic``, 13.3 uA units) read pm_bq1 65.0, 69.1,
+68.7 and 64.5 deg, because the drawn core's 330 fF on each virtual ground lowers the loops'
+crossovers (162 MHz in reset at ss_cold). The old stand-in (schematic network with 30 to 35 fF
+of estimated load, CI of 8c6af87) read 66.1 deg worst. Before the layout change of C1, the
+extraction, in a copy whose input-pair gates were renamed to the gate side, read pm_bq1 69.9,
+71.4 and 71.1 deg at tt, ss_cold and ss_hot (13.3 uA units); its ff_hot run found no
+operating point in P1 and P2 (doc/failures.md).
+
+C2 is not a margin. The loop of integrator 1 in reset at ss_cold has 72.2 deg with a
+sensitivity peak of 0.86 dB (loop gain written from the bench's probe, 13.3 uA units, with
+1 Gohm from each node to ground, the bench's first convergence aid), while
+the core bench's 5 uA step into V1 overshoots 13%. The step reads V1's closed-loop output
+impedance: the virtual ground follows V1 through the reset switch's resistance, and that
+impedance, from an AC current into V1 in the same state, peaks 1.1 dB above its value at 1 MHz
+near 126 MHz. A second-order loop of 72 deg would overshoot about 1% for a step at its
+input. Integrator 2 in the same state, with the bench ADC's 1 pF on Y, overshoots 0.07%.
+reset_loop_extracted has left signoff/pending.
+
+Coupling (C1). layout/kazeli_biquad.tcl now orders the top bus G1B, gap, G1A, gap, VSS, gap,
+G2B, gap, G2A, with only integrator 1's K1BT beside the G lines and K3's lines away from K1's
+and K4's; the input wires beside the OTAs follow the same order with a VSS wire between the
+integrators; integrator 2's switch rows sit above integrator 1's, and the OTAs 24 um higher.
+The G verticals shrank from about 191, 199, 133 and 141 um to 140, 149, 70 and 78 um. The
+merged extraction before (commit 03f1a0d) and after (5f41f66), each virtual ground's two sides
+summed and the capacitor between them left out, in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total
+     - to G1A
+     - to G1B
+     - to G2A
+     - to G2B
+     - to other integrator's top plates
+   * - G1A
+     - 362.5 / 333.6
+     - 
+     - 26.1 / 32.6
+     - 39.7 / 3.3
+     - 0.3 / 1.0
+     - 62.3 / 60.8 (K3AT, K5AT, K6AT)
+   * - G1B
+     - 357.1 / 332.1
+     - 26.1 / 32.6
+     - 
+     - 32.9 / 0.1
+     - 30.5 / 3.1
+     - 58.7 / 58.5 (K3BT, K5BT, K6BT)
+   * - G2A
+     - 375.6 / 330.9
+     - 39.7 / 3.3
+     - 32.9 / 0.1
+     - 
+     - 9.0 / 18.5
+     - 18.0 / 14.1 (K1AT, K4AT)
+   * - G2B
+     - 349.3 / 326.2
+     - 0.3 / 1.0
+     - 30.5 / 3.1
+     - 9.0 / 18.5
+     - 
+     - 13.8 / 14.3 (K1BT, K4BT)
+
+The coupling between the integrators fell from 30 to 40 fF to 3.3 fF or less: about 1 fF
+from eight or nine metal 4 crossings of metal 3 lines, the rest array coupling over several
+um. Each pair's own coupling rose (G1A-G1B 26.1 to 32.6 fF, G2A-G2B 9.0 to 18.5 fF), but each
+net's total plus its pair coupling, the differential load, still fell (G1A 388.6 to 366.2,
+G2A 384.6 to 349.4 fF). The coupling to the other integrator's top plates is unchanged: it
+lies between neighbouring top-plate tracks inside the array, whose order follows the sites
+table, and only a new arrangement of the array would move it. The core grew from 451.3 x
+182.2 to 459.3 x 186.2 um. At 13.3 uA units the tone bench read THD -70.18 and -67.74 dBc at
+ss_hot and ss_cold against -70.28 and -67.82 before, so the coupling was not what cost THD at
+ss_hot in 2.10: the settling of P2 on the wiring's load to VSS was.
+
+Current. With the drawn loops judged and the coupling down, the bias unit was scanned through
+the reference diode MB1 (the reference cascode MB2 at the NMOS cascodes' density with it;
+the cascode bias diodes fed by one unit track by themselves). Runs with ``signoff sim`` at
+each width, extracted core of 03f1a0d, ``--samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - MB1 / MB2 (um)
+     - Unit (uA)
+     - idd at tt (mA)
+     - THD ss_hot / ss_cold (dBc)
+     - a_035_db ss_hot (dB)
+     - Worst DM / CM margin, ss_cold and ss_hot (deg)
+   * - 3 / 11
+     - 13.3
+     - 1.541
+     - -70.28 / -67.82
+     - 63.3
+     - 69.6 / 58.0
+   * - 3.25 / 11.92
+     - 12.3
+     - 1.426
+     - -69.32 / -68.13
+     - 
+     - 
+   * - 3.5 / 12.83
+     - 11.4
+     - 1.329
+     - -67.26 / -67.95
+     - 64.7
+     - 69.2 / 56.6
+   * - 3.6 / 13.2
+     - 11.1
+     - 1.294
+     - -66.20 / -67.84
+     - 64.9
+     - 69.2 / 56.3
+   * - 3.75 / 13.75
+     - 10.7
+     - 1.245
+     - -64.55 / -67.13
+     - 65.1
+     - 69.1 / 56.0
+
+(Phase margins of this scan are from the schematic stand-in of that commit.) THD at ss_hot
+sets the limit: the OTA's gain at the swing rises as the current falls, but integrator 2's
+settling residual in P2 at ss_hot doubles at 11.4 uA and triples at 10.7 uA. MB1 is 3.5 um:
+1.329 mA at tt, 0.21 mA less, with ss_hot within 0.7 dB of ss_cold. Below it ss_hot falls
+faster (1.1 dB for the next 0.3 uA, 2.7 dB for the next 0.7 uA). The 30-sample runs on this design are in 2.24.
+
+2.24 R13 and R36 on the final design of part 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch-hot`` and ``make mismatch-cold`` on commit 5f41f66 (11.4 uA units, shielded
+core; 30 fixed-seed samples each, extracted core, run on six cores beside the CI run of 3.4).
+Common modes are about VDDA/2 in mV; the figures of 2.22 (13.3 uA units, 6fc7d04) follow
+each slash:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot: mean, sigma
+     - ss_hot: range
+     - ss_cold: mean, sigma
+     - ss_cold: range
+   * - thd_db (dBc)
+     - -66.93, 0.83
+     - -68.65 to -65.16
+     - -67.64, 1.41
+     - -70.07 to -65.03
+   * - gain_db (dB)
+     - -0.107, 0.005
+     - -0.119 to -0.098
+     - -0.060, 0.006
+     - -0.071 to -0.048
+   * - vcm_mv
+     - 1.8, 6.4 / 6.0
+     - -13.4 to +15.8
+     - -8.4, 6.2 / 6.1
+     - -22.7 to +5.6
+   * - cm_sec1_mv (first-order section)
+     - -0.3, 17.4 / 17.8
+     - -34.4 to +50.2
+     - -7.8, 19.2 / 19.8
+     - -44.5 to +48.9
+   * - cm_bq1_mv (integrator 1)
+     - 1.5, 13.2 / 10.5
+     - -29.2 to +27.4
+     - -4.0, 14.7 / 12.0
+     - -36.8 to +24.5
+   * - cm_bq2_mv (output)
+     - 4.0, 14.7 / 14.0
+     - -18.8 to +34.3
+     - -1.5, 16.3 / 15.7
+     - -27.9 to +33.3
+
+Every one of the 60 samples is at or below -65.03 dBc (-66.2 dBc before, at 0.21 mA more).
+The worst is sample 10 at both corners (-65.16 dBc at ss_hot, -65.03 at ss_cold; at ss_cold
+its common modes are VCM -14.9, sec1 -25.0, integrator 1 -17.6 and output -21.6 mV). The
+largest common modes, sample 28's section (+50.2 and +48.9 mV) and sample 20's integrator 1
+at ss_cold (-36.8 mV), read -67.14, -65.50 and -69.20 dBc. With less current the CMFB's gain
+is lower and the OTAs' output common modes spread a little more: integrator 1 still meets
+R36's 15 mV (13.2 and 14.7 mV), the output meets it at ss_hot (14.7 mV) and misses it at
+ss_cold (16.3 mV), and the section (17.4 and 19.2 mV) and VCM (6.4 and 6.2 mV against 5) miss
+it as before; they stay in signoff/pending (cm_budget).
+
 3. CI budget
 ------------
 
@@ -1635,3 +1870,20 @@ cd /tmp/ci && HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run``:
 Against d3cdc31 (4,292 processor-seconds on 8 cores), one CI costs about 900 processor-seconds
 more, within the 5,500 of the budget with about 300 to spare. The 8c6af87 run was not repeated
 on 2 cores; its fault rerun is one tone run at ss_hot in place of one model bench run.
+
+3.4 The robust core, part 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 5f41f66 (split ports, stability on the extraction, shielded virtual grounds, 11.4 uA
+bias unit) on a clean clone with an empty HOME, on 2 cores: ``git clone /work/main /tmp/ci &&
+cd /tmp/ci && HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run``. Exit 0 in
+2,605 s (43.4 minutes), 5,041 s user and 48 s system, 5,088 processor-seconds. SIGNOFF PASS on
+signoff/kazeli.toml (31 of 31 spec items, 3 of 3 faults; spec check 2,451 s, faults 115 s) and
+SIGNOFF OPEN on signoff/kazeli_biquad.toml on its pending row alone. ``make mismatch-hot`` and
+``make mismatch-cold`` ran on the other six cores at the same time (2.24). The run was not
+repeated on 8 cores.
+
+The stability bench now simulates the extracted core: 18 operating points and AC sweeps a
+corner, about 30 s a corner on one core and 60 s at ff_hot, against about 15 s on the
+schematic network. With the smaller bias current the other benches cost about the same, and
+one CI costs 109 processor-seconds less than 8c6af87's (5,197), within the 5,500 of the budget.

@@ -59,58 +59,60 @@ listed in `signoff/pending`.
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of this tree on 2026-12-25 (commit
-8c6af87; `signoff run signoff/kazeli.toml`, verdict SIGNOFF PASS: 31 of 31 spec items and 3 of 3
-faults; its spec/values.csv). Every whole-filter figure is simulated with the extracted biquad
-core (C-only extraction of layout/kazeli_biquad.tcl, parallel fingers merged by `make
-extract`) and every other block as its schematic, except the phase margins, which the
-stability bench takes on the schematic network with its estimated wire loads (schematic).
-Mismatch rows: six fixed-seed samples at tt.
+5f41f66, on 2 cores; `signoff run signoff/kazeli.toml`, verdict SIGNOFF PASS: 31 of 31 spec
+items and 3 of 3 faults; its spec/values.csv). Every whole-filter figure is simulated with the
+extracted biquad core (C-only extraction of layout/kazeli_biquad.tcl, parallel fingers merged
+by `make extract`) and every other block as its schematic. The stability bench breaks the
+biquad's loops on the extraction, at the drawn core's split ports (each virtual ground's
+network and gate sides, each CMFB's sense gates), in P1, P2 and reset; the first-order
+section, not drawn, is broken on its schematic network. Mismatch rows: six fixed-seed samples
+at tt.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source, bench |
 |---|---|---|---|---|---|---|
-| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.083 | -0.041 | -0.081 | -0.112 | extracted, tone |
-| THD, same run | <= -60 dBc | -72.76 | -67.82 | -70.28 | -79.67 | extracted, tone |
-| THD of the bench ADC's held sample (bench figure, gates nothing) | none | -66.28 | -66.81 | -65.77 | -73.89 | extracted, tone |
-| Gain / THD, mismatch (worst of six at tt) | as above | -0.087 / -72.73 | | | | extracted, tone |
-| Response at 1 MHz re 200 kHz (track at CLK fall + 5 ns) | -2.45 +/- 0.4 dB | -2.317 | -2.343 | -2.321 | -2.286 | extracted, response |
-| Same, track at + 15 ns (project row response_late) | -2.45 +/- 0.4 dB | | | -2.328 | | extracted, response |
-| Main function: 3 MHz re 200 kHz | <= -26 dB | -29.42 | -29.12 | -29.10 | -29.44 | extracted, response |
-| Analog supply, enabled | <= 1.8 mA (tt) | 1.541 | | | | extracted, supply |
+| Gain at 200 kHz, 1 Vppd | 0 +/- 0.25 dB | -0.088 | -0.055 | -0.105 | -0.117 | extracted, tone |
+| THD, same run | <= -60 dBc | -72.70 | -67.90 | -67.13 | -78.03 | extracted, tone |
+| THD of the bench ADC's held sample (bench figure, gates nothing) | none | -65.94 | -66.43 | -63.66 | -73.36 | extracted, tone |
+| Gain / THD, mismatch (worst of six at tt) | as above | -0.091 / -72.01 | | | | extracted, tone |
+| Response at 1 MHz re 200 kHz (track at CLK fall + 5 ns) | -2.45 +/- 0.4 dB | -2.303 | -2.336 | -2.319 | -2.270 | extracted, response |
+| Same, track at + 15 ns (project row response_late) | -2.45 +/- 0.4 dB | | | -2.330 | | extracted, response |
+| Main function: 3 MHz re 200 kHz | <= -26 dB | -29.30 | -29.05 | -29.03 | -29.32 | extracted, response |
+| Analog supply, enabled | <= 1.8 mA (tt) | 1.329 | | | | extracted, supply |
 | Analog supply, power-down | <= 2 uA | 0.0011 | 0.0003 | 0.0030 | 0.109 | extracted, powerdown |
 | Wake-up to 1%, DC input | <= 3 us (stretch 2) | 2.0 | 2.0 | 2.0 | 1.9 | extracted, wakeup |
-| Settled output over the DC input, with its sign (project rows dc_gain, dc_gain_tt) | 0.95 to 1.05 | 0.990 | 0.994 | 0.989 | 0.987 | extracted, wakeup |
-| Bias start-up (mismatch worst 241 ns at tt) | <= 1000 ns | 238 | 358 | 286 | 180 | extracted, startup |
-| DM phase margin, worst OTA and state | >= 60 deg | 66.4 | 70.2 | 69.6 | 66.1 | schematic, stability |
-| CM phase margin, worst OTA and state | >= 45 deg | 56.3 | 58.7 | 58.0 | 53.7 | schematic, stability |
-| Output offset, no trim (reported) | none | 3 sigma about the mean: -15.9 to +19.6 mV | | | | extracted, tone |
-| Dynamic range, 1 MHz band, 1% THD level to the noise estimate (rows dr, dr_ss_hot) | >= 66 dB (stretch 70) | 73.84 | 74.49 | 71.72 | 73.25 | model, model |
-| Model against transistors, 1 MHz | <= 0.3 dB | 0.045 | 0.001 | 0.015 | 0.075 | model and extracted, model |
+| Settled output over the DC input, with its sign (project rows dc_gain, dc_gain_tt) | 0.95 to 1.05 | 0.988 | 0.991 | 0.986 | 0.986 | extracted, wakeup |
+| Bias start-up (mismatch worst 255 ns at tt) | <= 1000 ns | 246 | 361 | 292 | 204 | extracted, startup |
+| DM phase margin, worst OTA and state (biquad OTAs in reset) | >= 60 deg | 70.6 | 71.7 | 71.6 | 71.1 | extracted, stability |
+| CM phase margin, worst OTA and state (biquad OTA 2 in P2) | >= 45 deg | 55.6 | 58.7 | 57.5 | 52.1 | extracted, stability |
+| Output offset, no trim (reported) | none | 3 sigma about the mean: -23.7 to +26.2 mV | | | | extracted, tone |
+| Dynamic range, 1 MHz band, 1% THD level to the noise estimate (rows dr, dr_ss_hot) | >= 66 dB (stretch 70) | 73.86 | 74.62 | 72.01 | 73.01 | model, model |
+| Model against transistors, 1 MHz | <= 0.3 dB | 0.049 | 0.001 | 0.004 | 0.079 | model and extracted, model |
 | Sequencer: mismatches, unknown outputs (RTL and gate level) | 0, 0 | 0, 0 | | | | Icarus, seq_bench |
 | Sequencer after a VDDD ramp with EN low: outputs off the sequence (project row seq_power) | 0 | 0 | 0 | 0 | 0 | kit transistors, seq_power |
 | Sequencer: setup / hold slack, slow and fast, 5% derate; violations | >= 0; 0 | 77.82 ns / 0.291 ns; 0 | | | | OpenROAD, seq_flow |
 
 The drawn core alone (`signoff run signoff/kazeli_biquad.toml`, same CI run) is clean in DRC
-(KLayout and Magic) and LVS, 82204 um2 (451.3 x 182.2 um), and its bench reads core.resp_1m_db
-+0.344, +0.293, +0.313 and +0.372 dB at tt, ss_cold, ss_hot and ff_hot against the quantized
-+0.309 dB. All four planted faults are caught: the K1 phase swap, rebuilt into the layout, fails
-dc_gain_tt (-0.984), a CI unit left on the dummy net fails LVS, the OTAs' PMOS cascode bias set high
-fails thd_ss_hot (-48.05 dBc) and the sequencer's reset one cycle short fails
-seq_bench. The stretch wake-up row (2 us) is met at every corner.
+(KLayout and Magic) and LVS, 85499 um2 (459.3 x 186.2 um), and its bench reads core.resp_1m_db
++0.347, +0.291, +0.303 and +0.377 dB at tt, ss_cold, ss_hot and ff_hot against the quantized
++0.309 dB. The two integrators' virtual grounds couple by 3.3 fF or less (30 to 40 fF before
+the shielded top bus), and each carries 326 to 334 fF of wiring (doc/design_review.rst, 2.23).
+All four planted faults are caught: the K1 phase swap, rebuilt into the layout, fails
+dc_gain_tt (-0.979), a CI unit left on the dummy net fails LVS, the OTAs' PMOS cascode bias set
+high fails thd_ss_hot (-44.58 dBc) and the sequencer's reset one cycle short fails seq_bench.
+The stretch wake-up row (2 us) is met at every corner.
 
-The OTA's open-loop gain at +/-0.35 V per side, the swing of integrator 1 at 1 Vppd, reads 68.9,
-67.2, 63.3 and 69.6 dB at tt, ss_cold, ss_hot and ff_hot (schematic, `signoff sim
-benches/blocks.toml ota_ol`; 47.8 dB at ss_hot before its output stack was widened), and at
-least 60.7 dB with its common mode 45 mV off either way. Thirty mismatch samples at ss_hot and
-thirty at ss_cold (`make mismatch-hot` and `make mismatch-cold`, outside CI, extracted core,
-commit 6fc7d04, the design of this tree but for the planted fault) read THD from -70.84 to
--69.43 dBc and from -69.79 to -66.23 dBc; each sample's common modes are recorded beside it
-(doc/design_review.rst, 2.22). `signoff run signoff/kazeli_biquad.toml` ends SIGNOFF OPEN on
-its one row, held on the schematic until the bias, VCM and clock generator of its bench are
-drawn (signoff/pending), which also lists the common modes against the design budget and the
-reset loop of integrator 1. CI took 869 s on 8 cores and 5,197
-processor-seconds (user 5,143 s); the same design but for the planted fault (6fc7d04), on 2
-cores (`taskset -c 0,1`), took 2,682 s and 5,142 processor-seconds, with the same figures
-(doc/design_review.rst, section 3.3).
+The bias unit is 11.4 uA (1.541 mA idle at tt with 13.3 uA in the previous revision, 1.329 mA
+now); below it THD at ss_hot falls fast (2.23). The OTA's open-loop gain at +/-0.35 V per side,
+the swing of integrator 1 at 1 Vppd, reads 69.1, 67.5, 64.7 and 69.7 dB at tt, ss_cold, ss_hot
+and ff_hot (schematic, `signoff sim benches/blocks.toml ota_ol`), and at least 62.9 dB with its
+common mode 45 mV off either way. Thirty mismatch samples at ss_hot and thirty at ss_cold
+(`make mismatch-hot` and `make mismatch-cold`, outside CI, extracted core, commit 5f41f66) read
+THD from -68.65 to -65.16 dBc and from -70.07 to -65.03 dBc; each sample's common modes are
+recorded beside it (doc/design_review.rst, 2.24). `signoff run signoff/kazeli_biquad.toml` ends
+SIGNOFF OPEN on its one row, held on the schematic until the bias, VCM and clock generator of
+its bench are drawn (signoff/pending), which also lists the common modes against the design
+budget. CI on 2 cores (`taskset -c 0,1`) took 2,605 s and 5,088 processor-seconds (user
+5,041 s); it was not run on 8 cores for this commit (doc/design_review.rst, section 3.4).
 
 ![The drawn biquad core](doc/kazeli_biquad_layout.png)
 

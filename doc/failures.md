@@ -434,3 +434,11 @@ that showed them; all are schematic runs (no layout exists yet).
   1.1 dB near 130 MHz, and a 1 ns current edge overshoots by about that much.
 - Fix: the pm rows are judged on the extraction; the core bench's overshoot is printed as an
   output-impedance figure.
+
+## Bias: the unit below 11.4 uA costs THD at ss_hot
+- Failed: with the reference diode at 3.75 um (10.7 uA units, 1.245 mA at tt) the tone bench
+  read -64.55 dBc at ss_hot (extracted core), short of the -65 dBc budget for a nominal corner;
+  3.6 um (11.1 uA) read -66.20 dBc.
+- Cause: integrator 2's P2 settling on the drawn core's wiring; its residual at ss_hot doubles
+  at 11.4 uA and triples at 10.7 uA, while the OTA's gain at the swing rises.
+- Fix: 3.5 um (11.4 uA units, 1.329 mA): -67.13 dBc nominal, -65.16 dBc worst of 30 samples.
