@@ -414,8 +414,9 @@ that showed them; all are schematic runs (no layout exists yet).
   with NaN at every node; reset and the other corners solved.
 - Cause: not found. rshunt at 1e12 ohm did not help and 1e9 ohm solved P1 alone; removing the
   bench ADC did not help. KLU's transient operating point solved both in about 40 s a run.
-- Fix: gmin at 1e-11 S (default 1e-12) in the bench, with which source stepping finds the
-  operating point in about 5 s; 100 Gohm a junction is negligible at every analysed frequency.
+- Fix: gmin raised in the bench. 1e-11 S solved the 13.3 uA design, but with the 11.4 uA bias
+  unit P1 and P2 at ff_hot failed again; at 1e-10 S source stepping finds every held state in
+  about 5 s. 10 Gohm a junction is negligible at the loops' crossovers.
 
 ## Stability bench: probe magnitudes set with alter lost the operating point
 - Failed: setting the probes' AC magnitudes with alter (to keep one operating point a state)
