@@ -126,8 +126,8 @@ of `make sweep-amplitude` (tt, extracted core, commit 5f41f66) beside it
 (doc/plots/thd_amplitude.py). The transistors read -61.3 dBc at 1.7 Vppd, about 13 dB more
 distortion than the model (-74.6 dBc), and 18 dB or more at 1.3 Vppd and below: the model
 takes no switch, settling or common-mode distortion, so its THD at 1 Vppd is not a transistor
-figure. With the 13.3 uA bias unit of the previous revision the transistors read -64.9 dBc at
-1.7 Vppd. With the
+figure. With the 13.3 uA bias unit of the previous revision (commit 705a703) the transistors
+read -64.9 dBc at 1.7 Vppd. With the
 wider output stack the OTA clips later, and the model's 1% THD level at tt is 2.25 Vppd.
 
 ![THD against amplitude](thd_amplitude.png)
