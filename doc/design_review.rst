@@ -1880,8 +1880,11 @@ cd /tmp/ci && HOME=$(mktemp -d) taskset -c 0,1 /usr/bin/time -v bash .ci/run``. 
 2,605 s (43.4 minutes), 5,041 s user and 48 s system, 5,088 processor-seconds. SIGNOFF PASS on
 signoff/kazeli.toml (31 of 31 spec items, 3 of 3 faults; spec check 2,451 s, faults 115 s) and
 SIGNOFF OPEN on signoff/kazeli_biquad.toml on its pending row alone. ``make mismatch-hot`` and
-``make mismatch-cold`` ran on the other six cores at the same time (2.24). The run was not
-repeated on 8 cores.
+``make mismatch-cold`` ran on the other six cores at the same time (2.24). A clean clone of
+7070a03 (the same design; comments, documents and the reason text of signoff/pending changed)
+on 8 cores, ``HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run``: exit 0 in 728 s, 4,345 s user
+and 45 s system (4,390 processor-seconds), the same verdicts, and a spec/values.csv equal to
+the 2-core run's. The two runs' processor time differs by 14% on the same work.
 
 The stability bench now simulates the extracted core: 18 operating points and AC sweeps a
 corner, about 30 s a corner on one core and 60 s at ff_hot, against about 15 s on the

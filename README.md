@@ -112,7 +112,9 @@ recorded beside it (doc/design_review.rst, 2.24). `signoff run signoff/kazeli_bi
 SIGNOFF OPEN on its one row, held on the schematic until the bias, VCM and clock generator of
 its bench are drawn (signoff/pending), which also lists the common modes against the design
 budget. CI on 2 cores (`taskset -c 0,1`) took 2,605 s and 5,088 processor-seconds (user
-5,041 s); it was not run on 8 cores for this commit (doc/design_review.rst, section 3.4).
+5,041 s). On 8 cores a clean clone of 7070a03 (the same design, comments and documents changed)
+took 728 s and 4,390 processor-seconds (user 4,345 s), with the same figures
+(doc/design_review.rst, section 3.4).
 
 ![The drawn biquad core](doc/kazeli_biquad_layout.png)
 

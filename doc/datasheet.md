@@ -265,7 +265,8 @@ budget and the core's own row, held on the schematic until the bias, VCM and clo
 ## 11. Verification
 
 The figures of sections 4 to 6 come from `.ci/run` on a clean clone on 2026-12-25 (commit
-5f41f66, 2,605 s and 5,088 processor-seconds on 2 cores), which runs `signoff run` on
+5f41f66, 2,605 s and 5,088 processor-seconds on 2 cores; 7070a03, the same design, read the
+same figures in 728 s and 4,390 processor-seconds on 8 cores), which runs `signoff run` on
 signoff/kazeli.toml (SIGNOFF PASS, 31 of 31 spec items) and signoff/kazeli_biquad.toml
 (SIGNOFF OPEN on one item of signoff/pending). The drawn core is simulated as its C-only extraction with each device's
 parallel fingers merged into one device (make extract), which signoff holds to the schematic
