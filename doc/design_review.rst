@@ -9,11 +9,11 @@ a second reading that found case S1), after the first whole filter on transistor
 and for the drawn core and for the model, logic and datasheet (R17 to R26). Two more cases, C1
 and C2, were found in the runs of the extracted core. The built specification and the plan
 beyond it were reviewed once more (R27 to R35), and the sign-off economy's landing once (R36).
-Cases C3 and C4 were found in the runs of the redrawn input pair and of the common modes. The table below gives each finding with
-its failing case, severity, fix and the test or run that covers it. "CI" is a row or check of
-``signoff run`` that ``.ci/run`` runs at every corner; a recorded run was made once with the
-command given, and its figures are in section 2. Figures say whether they come from the
-schematic or from the extracted core.
+Cases C3 and C4 were found in the runs of the redrawn input pair and of the common modes, and
+D1 in the documents. The table below gives each finding with its failing case, severity, fix
+and the test or run that covers it. "CI" is a row or check of ``signoff run`` that ``.ci/run``
+runs at every corner; a recorded run was made once with the command given, and its figures are
+in section 2. Figures say whether they come from the schematic or from the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -323,6 +323,12 @@ schematic or from the extracted core.
      - None yet: THD at ff_hot is -78.0 dBc, with headroom to spare at 1.98 V. Part 2 changed
        the coupling, not the VCM load: +29.6 and -7.9 mV at ff_hot and ss_cold (CI of 3.4).
      - The tone bench's vcm_mv at every corner in CI (2.22).
+   * - D1
+     - The documents give no source resistance for INP and INN, and omit that IBIAS sinks the
+       reference in power-down.
+     - low
+     - Datasheet sections 2, 3 and 7, README Interface.
+     - Every whole-filter bench drives each input through 1 kohm (benches/kazeli_tb.spice).
 
 2. Recorded runs
 ----------------

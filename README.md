@@ -54,7 +54,8 @@ listed in `signoff/pending`.
   doc/design_review.rst (2.2).
 - EN high wakes the macro; READY rises about 0.4 us later, after the integrators' reset. EN is
   also the macro's reset: it must be low while VDDD ramps and for at least one CLK period after.
-  IBIAS sinks 10 uA.
+  IBIAS sinks 10 uA, in power-down too.
+- INP and INN are driven from 1 kohm or less a side; every figure is taken so.
 
 ## Results
 

@@ -30,7 +30,7 @@ The macro's ports are given in the following table.
 | VDDA | supply | Analog supply, 1.62 to 1.98 V |
 | VDDD | supply | Sequencer supply, at the level of VDDA |
 | VSS | supply | Ground |
-| INP, INN | analog input | Differential input, common mode VDDA/2 |
+| INP, INN | analog input | Differential input, common mode VDDA/2, from 1 kohm or less a side |
 | OUTP, OUTN | analog output | Differential output to the ADC, common mode VDDA/2 |
 | VCM | analog output | Common-mode reference, VDDA/2 |
 | CLK | digital input | Clock, 10 MHz |
@@ -56,6 +56,7 @@ corners: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C) and f
 | Temperature | -40 | 27 | 85 | C |
 | CLK frequency | | 10 | | MHz |
 | IBIAS | | 10 | | uA |
+| Source resistance, INP and INN, each side | | | 1 | kohm |
 | ADC load, each output | | 1 | | pF |
 
 ## 4. Electrical characteristics
@@ -171,9 +172,10 @@ following table gives the estimate and the dynamic range from the 1% THD level (
 ## 7. Wake-up and power-down
 
 While EN is low, the bias, VCM and clock generator are off, every phase is low and the
-integrators are held reset. EN rising starts the sequence in the following table (the
-sequencer's RTL bench, EN rising 30 ns after a CLK edge). The filter's output is within 1% of
-its settled value 1.9 to 2.0 us after EN (section 4).
+integrators are held reset. IBIAS still sinks the reference current in power-down, so the
+reference is to be switched off with EN where that current counts. EN rising starts the
+sequence in the following table (the sequencer's RTL bench, EN rising 30 ns after a CLK edge).
+The filter's output is within 1% of its settled value 1.9 to 2.0 us after EN (section 4).
 
 | Event | CLK rising edge after EN | Time after EN |
 |---|---|---|
